@@ -52,8 +52,10 @@ comparator: all
 ringamp-ol: all
 	signoff sim signoff/stage.toml ringamp_ol --corner $(CORNER)
 
+# CPU seconds of one whole-stage clock: the stage bench simulates 25 clocks at typical
 cputime: all
-	$(PYTHON) scripts/cpu_time.py
+	@start=$$(date +%s); signoff sim signoff/stage.toml stage --corner typ; end=$$(date +%s); \
+	echo "stage bench: $$((end - start)) s for 25 clocks, $$(( (end - start) / 25 )) s a clock"
 
 clean:
 	rm -rf build

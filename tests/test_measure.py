@@ -167,6 +167,7 @@ def wake_lines(settle_clock=9, ready_clock=15, dead=False, clocks=22):
         if dead:
             res = 0.0
         ready = VDD if clock >= ready_clock else 0.0
+        vin += 1e-4 * ((clock * 7) % 5 - 2)
         lines.append(sample_line(vin, res, tag="wake", clock=clock, ready=ready))
     return lines
 

@@ -11,6 +11,7 @@ import os
 import sys
 
 THRESHOLD_MARGIN = 0.010
+LEVEL_SPREAD = 0.005
 
 
 class RecordError(Exception):
@@ -155,8 +156,11 @@ def wakeup_clocks(records, tolerance=1e-3, function_limit=1.6e-3, tail=3):
         rows.append((int(clock), vin, res, d, vref, ready > record["vdd"] / 2))
     rows.sort()
     levels = {}
+    owner = []
     for row in rows:
-        levels.setdefault(round(row[1], 6), []).append(row)
+        level = next((key for key in levels if abs(row[1] - key) < LEVEL_SPREAD), row[1])
+        levels.setdefault(level, []).append(row)
+        owner.append(level)
     if len(levels) < 2:
         raise RecordError("the wake-up bench needs at least two held levels")
 
@@ -177,7 +181,8 @@ def wakeup_clocks(records, tolerance=1e-3, function_limit=1.6e-3, tail=3):
 
     first_good = None
     for index, row in enumerate(rows):
-        if all(abs(later[2] - steady[round(later[1], 6)]) <= tolerance for later in rows[index:]):
+        later = zip(rows[index:], owner[index:])
+        if all(abs(member[2] - steady[level]) <= tolerance for member, level in later):
             first_good = row[0]
             break
     if first_good is None:

@@ -1,0 +1,61 @@
+Residue stage core: settling of +0.4 V and -0.4 V residues against a ten times longer amplification
+.include circuits/stage_core.spice
+.include benches/lib/next_stage.spice
+.include benches/lib/references.spice
+.include benches/lib/core_controls.spice
+
+Vdd VDD 0 {vdd}
+Vdd_next VDD_NEXT 0 {vdd}
+Xrefs VREFP VREFN VCM 0 references
+Xcontrols BIAS_EN AMP_EN CM_PRESET RST_N VDD 0 core_controls
+
+* clock: ten periods, a 250 ns phi2, three periods, a 250 ns phi2
+* Normal conversions are read at 450 ns and 825 ns, long ones at 725 ns and 1100 ns.
+Vclk_a CLK_A 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n 10)
+Vclk_b CLK_B CLK_A pulse(0 {vdd} 725n 100p 100p 24.9n 50n 3)
+Vclk_c CLK_SOURCE CLK_B pulse(0 {vdd} 1100n 100p 100p 24.9n 50n 1)
+Xclk CLK_SOURCE CLK 0 rsil w=2u l=13u
+
+* +0.6 V (D = +1, residue +0.4 V), then -0.6 V (D = -1, residue -0.4 V) from 726 ns
+Vinp INP_SOURCE 0 pwl(0 {vcm+0.3} 725n {vcm+0.3} 726n {vcm-0.3})
+Vinn INN_SOURCE 0 pwl(0 {vcm-0.3} 725n {vcm-0.3} 726n {vcm+0.3})
+Xinp INP_SOURCE VINP 0 rsil w=2u l=13u
+Xinn INN_SOURCE VINN 0 rsil w=2u l=13u
+
+Xdut VINP VINN VREFP VREFN VCM CLK BIAS_EN AMP_EN CM_PRESET RST_N VOUTP VOUTN DH DL VDD 0
++ stage_core
+Xload VOUTP VOUTN xdut.phi2 xdut.phi2b xdut.phi2e xdut.phi1 VREFP VREFN VCM VDD_NEXT 0 next_stage
+Cdh DH 0 5f
+Cdl DL 0 5f
+
+.save v(VDD) v(xdut.phi2e) v(xload.cs_p) v(xload.sum_p) v(xload.cs_n) v(xload.sum_n)
+
+.control
+tran 1n 1105n
+let held_p = v(xload.cs_p) - v(xload.sum_p)
+let held_n = v(xload.cs_n) - v(xload.sum_n)
+let half = v(VDD)[0] / 2
+let reads = vector(4)
+let edges = vector(4)
+let edges[0] = 445e-9
+let edges[1] = 720e-9
+let edges[2] = 820e-9
+let edges[3] = 1095e-9
+let index = 0
+while index < 4
+  let start = edges[index]
+  meas tran t_hold when v(xdut.phi2e)=$&half fall=1 from=$&start
+  let t_read = t_hold + 0.15e-9
+  meas tran m_side_p find held_p at=$&t_read
+  meas tran m_side_n find held_n at=$&t_read
+  let reads[index] = m_side_p - m_side_n
+  let index = index + 1
+end
+let normal = reads[0]
+let long = reads[1]
+echo "settle: sign=1 normal=$&normal long=$&long"
+let normal = reads[2]
+let long = reads[3]
+echo "settle: sign=-1 normal=$&normal long=$&long"
+.endc
+.end

@@ -1,0 +1,54 @@
+Residue stage core: output ripple at the end of a ten times longer amplification
+.include circuits/stage_core.spice
+.include benches/lib/next_stage.spice
+.include benches/lib/references.spice
+.include benches/lib/core_controls.spice
+
+Vdd VDD 0 {vdd}
+Vdd_next VDD_NEXT 0 {vdd}
+Xrefs VREFP VREFN VCM 0 references
+Xcontrols BIAS_EN AMP_EN CM_PRESET RST_N VDD 0 core_controls
+
+* clock: seven periods, then four periods with a 250 ns phi2 ending at 575, 850, 1125, 1400 ns
+Vclk_a CLK_A 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n 7)
+Vclk_b CLK_SOURCE CLK_A pulse(0 {vdd} 575n 100p 100p 24.9n 275n 4)
+Xclk CLK_SOURCE CLK 0 rsil w=2u l=13u
+
+* residues of zero, mid-range and both ends of the swing: 0, +0.6, +0.78, -0.78 V in
+Vinp INP_SOURCE 0 pwl(0 {vcm} 575n {vcm} 576n {vcm+0.3} 850n {vcm+0.3} 851n {vcm+0.39}
++ 1125n {vcm+0.39} 1126n {vcm-0.39})
+Vinn INN_SOURCE 0 pwl(0 {vcm} 575n {vcm} 576n {vcm-0.3} 850n {vcm-0.3} 851n {vcm-0.39}
++ 1125n {vcm-0.39} 1126n {vcm+0.39})
+Xinp INP_SOURCE VINP 0 rsil w=2u l=13u
+Xinn INN_SOURCE VINN 0 rsil w=2u l=13u
+
+Xdut VINP VINN VREFP VREFN VCM CLK BIAS_EN AMP_EN CM_PRESET RST_N VOUTP VOUTN DH DL VDD 0
++ stage_core
+Xload VOUTP VOUTN xdut.phi2 xdut.phi2b xdut.phi2e xdut.phi1 VREFP VREFN VCM VDD_NEXT 0 next_stage
+Cdh DH 0 5f
+Cdl DL 0 5f
+
+.save v(VDD) v(VOUTP) v(VOUTN) v(xdut.phi2e)
+
+.control
+tran 1n 1405n
+let out_diff = v(VOUTP) - v(VOUTN)
+let half = v(VDD)[0] / 2
+let ends = vector(4)
+let ends[0] = 570e-9
+let ends[1] = 845e-9
+let ends[2] = 1120e-9
+let ends[3] = 1395e-9
+let index = 0
+while index < 4
+  let start = ends[index]
+  meas tran t_hold when v(xdut.phi2e)=$&half fall=1 from=$&start
+  let t_first = t_hold - 20e-9
+  meas tran m_outp pp v(VOUTP) from=$&t_first to=$&t_hold
+  meas tran m_outn pp v(VOUTN) from=$&t_first to=$&t_hold
+  meas tran m_diff pp out_diff from=$&t_first to=$&t_hold
+  echo "ripple: case=$&index outp=$&m_outp outn=$&m_outn diff=$&m_diff"
+  let index = index + 1
+end
+.endc
+.end

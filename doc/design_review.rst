@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed by reading before any design work, and the findings were fixed in the
+plan before the circuits were drawn. A second review of the plan added the cases R2-1 to R2-4.
+Each row names the test or run that covers the case. A row whose test is not built yet says so,
+and its item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 30 30 22
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1 gain floor
+     - serious
+     - With a fixed backend weight of 2, a gain error and a Cs/Cf error leave the same
+       D Vref/2 pattern and add with sign. At 60 dB of open-loop gain and a 2 sigma capacitor
+       sample the SNDR is 58.0 dB, with no margin.
+     - Ringamp open-loop gain of at least 66 dB over VCM +/- 0.4 V at every corner, reached
+       with the DZD devices.
+     - ``make ringamp-ol`` (benches/ringamp_ol.sp), gain recorded at typical in
+       doc/design_notes.md. The spectrum row at its worst sample is not built yet.
+   * - DR-2 fit definition
+     - serious
+     - Fitting (D Vref + r)/2 against vin lets a flat gain error of 0.22% alone reach 0.57 mV.
+     - The fit is r = G (vin - D Vref/2) + O by least squares, worst deviation over G.
+     - tests/test_measure.py: a pure gain error gives 0, a Cs/Cf error delta gives
+       0.2 V x delta.
+   * - DR-3 mid-rail switches
+     - serious
+     - At slow, -40 C, 1.08 V a top-plate switch at VCM has about 0.1 V of gate drive.
+     - Summing node reset to VREFN by a short NMOS. The DAC's VCM switch has a boosted gate
+       (circuits/vcm_switch.spice) and is used for every D = 0 decision.
+     - function row at typical (met) and at every corner, linearity row at slow, power row.
+   * - DR-4 stage 1 at slow
+     - serious
+     - Short devices at VDD/2 run deep in subthreshold at ss, -40 C, so a 1 mV decision
+       takes over 2 ns and the ringamp's first stage is three decades slower than at fast.
+     - Longer channels for every device at VDD/2, stage-1 current from VB1N and VB1P,
+       PHI2D timed from the slow decision time.
+     - ``make comparator`` (benches/comparator.sp at slow with +/-1 mV overdrive); settling
+       and stability rows at slow and fast.
+   * - DR-5 residue release
+     - serious
+     - The next stage samples a gate delay after CLK rises, after PHI2 has already opened
+       the loop.
+     - PHI2E falls first and times the next stage's sampling. PHI2 and PHI2D fall at least
+       0.3 ns later.
+     - Every whole-stage bench reads the residue held on the next-stage load after PHI2E.
+   * - DR-6 threshold ladder
+     - serious
+     - A resistor ladder's 80 uA through 10 ohm of reference impedance shifts Vref by 1.6 mV
+       in the outer segments.
+     - Thresholds come from a capacitive divider at each comparator. No DC reference current.
+     - Linearity and function rows with a reference source impedance in the benches.
+   * - DR-7 DZD bridge
+     - serious
+     - In sleep and in phi1 the DZD devices conduct from rail to rail, about 0.1 mA each at
+       fast.
+     - A series switch in each DZD branch, closed only in PHI2D, and one consistent logic
+       state in sleep.
+     - powerdown row at fast, power row at typical.
+   * - DR-8 sleep needs a clock
+     - serious
+     - If SLEEP passes the synchroniser and the clock stops, BIAS_EN stays high.
+     - SLEEP clears the sequencer's flip-flops through their asynchronous resets. Only the
+       release is synchronised.
+     - benches/powerdown.sp stops the clock on the first edge after SLEEP. The sequencer's
+       self-checking bench is not built yet.
+   * - DR-9 metastable benches
+     - minor
+     - Held inputs exactly at a threshold never resolve, and latches that never strobe sit at
+       VDD/2 in sleep.
+     - Held inputs at least 10 mV from the thresholds (enforced by benches/post/measure.py),
+       an undecided comparator gives D = 0, latches reset by RST_N and in sleep.
+     - stage, powerdown and comparator benches.
+   * - DR-10 dead stage passes wake-up
+     - minor
+     - A wake-up bench that takes its steady state from the end of the same run passes a
+       stage whose bias never starts.
+     - The wakeup figure fails unless READY rises and the late residues lie on the ideal
+       transfer within the function row's error.
+     - wakeup row; tests/test_measure.py; the bias start-up fault.
+   * - DR-11 CPU time
+     - minor
+     - With the sequencer in every deck one clock may cost 15 to 25 s.
+     - One whole-stage clock is timed and recorded in the README. The sequencer is only in
+       the benches where it acts.
+     - ``make cputime``; README.
+   * - DR-12 auto-zero noise
+     - minor
+     - Noise frozen on a 200 fF C_OS is 0.25 mV input-referred at 85 C.
+     - C_OS is 0.5 pF per side.
+     - circuits/stage_core.spice. The spectrum row and the model's noise lines are not
+       built yet.
+   * - DR-13 strobe kickback
+     - minor
+     - Strobing on the sampling edge puts comparator kickback on the sampling nodes while the
+       top-plate switch opens.
+     - STROBE 0.2 ns after phi1e.
+     - function row; comparator bench.
+   * - R2-1 early READY
+     - serious
+     - Waking at slow with the input common mode 50 mV high, the CMFB preset leaves about
+       56 mV of output common-mode error at clock 9, so a full-scale residue needs 0.996 V,
+       outside the range where the ringamp's gain holds. READY at clock 9 would flag bad
+       samples as good.
+     - READY rises at clock 15, after eight conversions of CMFB settling and within the
+       16 clocks allowed. The wakeup figure fails if READY rises before every later residue
+       has settled.
+     - wakeup row with a 50 mV input common-mode error; tests/test_measure.py.
+   * - R2-2 in-phase limit cycles
+     - serious
+     - Two identical ringamps oscillating in phase show no differential ripple, so a
+       differential-only stability bench passes them.
+     - The stability figure is the worst peak-to-peak of VOUTP, VOUTN and their difference,
+       at residues of zero, mid-range and both ends of the swing.
+     - ringamp_stability row.
+   * - R2-3 threshold network released during the decision
+     - serious
+     - A network driven by PHI1 alone returns to its charging state 0.1 ns into a decision
+       that takes up to 2 ns at slow, and the comparator decides on the reset level.
+     - The network holds the sampled input minus threshold from the sampling edge (PHI1E
+       falling) until PHI1E rises again in the next phi1, long after PHI2D latched the
+       decision.
+     - comparator bench; function row.
+   * - R2-4 decision-dependent common mode
+     - minor
+     - With shorted Cs plates for D = 0 the output common mode depends on D, which the
+       integrating CMFB cannot follow.
+     - The shorted-plate option is dropped. Cs always goes to VCM through the boosted switch
+       for D = 0.
+     - cmfb bench, whose held input changes segment between conversions.

@@ -1,0 +1,61 @@
+# Changes to the plan
+
+The stage follows the plan of the residue stage (architecture, clocking, budgets and verification)
+with the changes below. Each was made before the circuits it affects were simulated as a whole.
+
+## Wake-up and READY
+
+The sequencer counts clocks after the two-flip-flop release synchroniser. BIAS_EN rises at the
+second clock after SLEEP falls. AMP_EN rises, and CM_PRESET falls, four clocks later, at clock 6,
+so the first conversion is at clock 7. READY rises at clock 15, after eight conversions in which
+the common-mode loop settles from its preset. This is later than the clock 9 of the plan and
+still within the 16 clocks that the specification allows.
+
+| clock after SLEEP falls | event |
+|---|---|
+| 1 | first synchroniser flip-flop set |
+| 2 | BIAS_EN |
+| 6 | AMP_EN, CM_PRESET released |
+| 7 | first residue |
+| 15 | READY |
+
+SLEEP high or RST_N low clears every flip-flop through its asynchronous reset, so BIAS_EN,
+AMP_EN and READY fall and CM_PRESET rises without a clock. The wake-up bench runs with the input
+common mode 50 mV high, and its figure fails when READY rises before every later residue is within
+1 mV of its steady state, when READY never rises, or when the late residues are off the ideal
+transfer by more than the function row's error.
+
+## Comparator threshold network
+
+Each comparator input has its own sampled network. While PHI1E is high, each gate node tracks its
+input through a long-channel CMOS switch, with a split capacitor (188 fF and 73.5 fF cap_cmim)
+whose bottom plates sit at VCM. PHI1E falling opens the input switches, which is the comparator's
+sampling edge, and three inverter delays later the small capacitor's bottom plate moves from VCM
+to VREFN on the positive gate and to VREFP on the negative gate. This steps the gates apart by
+Vref/4. The network holds this state until PHI1E rises again at the start of the next phi1, long
+after PHI2D has latched the decision. The -Vref/4 comparator is the same cell with VREFP and
+VREFN swapped. STROBE rises about 0.2 ns after PHI1E falls and stays high until CLK rises.
+
+The decisions are taken into two flip-flops of dac_logic at the rising edge of PHI2D. An
+undecided comparator leaves both outputs low, which gives DH = 0 and DL = 1, so D = 0. The DAC
+drives open a delay cell after PHI2D rises and close with it.
+
+## DAC
+
+Cs always goes to VCM through the boosted switch (vcm_switch) for D = 0. The option of shorting
+the two Cs bottom plates is dropped, because it made the output common mode depend on D.
+
+## Common-mode feedback
+
+sc_cmfb senses the output common mode at the end of amplification, integrates its error across
+clocks on a held correction voltage, and injects the correction into both summing nodes through
+small capacitors. CM_PRESET holds the correction at its no-correction level.
+
+## Verification
+
+The stability figure is the worst peak-to-peak of VOUTP, VOUTN and their difference over the
+last 20 ns of a ten times longer amplification, at residues of zero, +0.4 V and about +/-0.76 V.
+The cmfb bench changes D on every conversion while the input common mode steps by +50 mV and
+back. The next-stage load is the input network of a stage scaled by two (bootstrap switches,
+200 fF capacitors, a summing-node reset switch and two comparators), sampling on this stage's
+PHI2E.
