@@ -53,7 +53,7 @@ Xdac_nc VCM CS_N VCM_N VCM_N_B VDD VSS vcm_switch
 Xdac_nc_inv VCM_N_B VCM_N VDD VSS sg13g2_inv_1
 
 * ringamps
-Xamps AMP_IN_P AMP_IN_N VOUTP VOUTN PHI1 PHI2D SLEEP VCM VBN VBP VB1N VB1P VDD VSS ringamp_pair
+Xamps AMP_IN_P AMP_IN_N VOUTP VOUTN PHI1 AMP_RUN SLEEP VCM VBN VBP VB1N VB1P VDD VSS ringamp_pair
 
 * common-mode feedback into the summing nodes
 Xcmfb VOUTP VOUTN SUM_P SUM_N VCM PHI1 PHI1B PHI2 PHI2B CM_PRESET VDD VSS sc_cmfb
@@ -63,7 +63,8 @@ Xcmp_high VINP VINN VREFP VREFN VCM PHI1E STROBE CMP_RST QH QBH VDD VSS strongar
 Xcmp_low VINP VINN VREFN VREFP VCM PHI1E STROBE CMP_RST QL QBL VDD VSS strongarm
 
 * decisions and DAC drives
-Xdac_logic QH QBL PHI2D RST_N DH DL REFP_P_B REFN_P VCM_P REFP_N_B REFN_N VCM_N VDD VSS dac_logic
+Xdac_logic QH QBL PHI2D RST_N DH DL REFP_P_B REFN_P VCM_P REFP_N_B REFN_N VCM_N AMP_RUN VDD VSS
++ dac_logic
 
 * estimated wire loads
 Xw_sum_p SUM_P VSS cparasitic c=8f
@@ -80,6 +81,7 @@ Xw_phi1 PHI1 VSS cparasitic c=30f
 Xw_phi1e PHI1E VSS cparasitic c=30f
 Xw_phi2 PHI2 VSS cparasitic c=30f
 Xw_phi2d PHI2D VSS cparasitic c=30f
+Xw_run AMP_RUN VSS cparasitic c=20f
 Xw_strobe STROBE VSS cparasitic c=20f
 
 .ends stage_core

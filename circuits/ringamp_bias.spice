@@ -1,0 +1,43 @@
+* Ringamp bias generator
+.subckt ringamp_bias PD VBN VBP VB1N VB1P VDD VSS
+
+* power-down polarity
+XPDINV pdb PD VDD VSS sg13g2_inv_1
+
+* beta multiplier core
+XM1 ng ng VSS VSS sg13_lv_nmos w=10u l=1u ng=2 $ wide for weak inversion at 5 uA
+XM2 pg2 ng nr VSS sg13_lv_nmos w=40u l=1u ng=8 $ four times M1, sets the current with the resistor
+XR1 nr VSS VSS rsil w=0.5u l=850u $ about 12 kohm for 5 uA at typ
+XM3 pg2 pg2 VDD VDD sg13_lv_pmos w=4u l=2u ng=1 $ long for matching and output resistance
+XM4 ng pg2 VDD VDD sg13_lv_pmos w=4u l=2u ng=1 $ same as M3
+
+* power-down clamps
+XOFFP pg2 pdb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ only holds a gate node
+XOFFN ng PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ only holds a gate node
+
+* start-up
+XSENSE run pg2 VDD VDD sg13_lv_pmos w=1u l=2u ng=1 $ copy of the core current charges the sense node
+XRUNCLR run PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ clears the sense node in power-down
+XRUNCAP VSS run VSS VSS sg13_lv_nmos w=2u l=2u ng=1 $ holds the sense node low while the supply ramps
+XKICKNOR kick run PD VDD VSS sg13g2_nor2_1
+XKICK pg2 kick VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ long to limit the kick current
+
+* outputs
+XB1N VB1N VB1N VSS VSS sg13_lv_nmos w=2u l=1u ng=1 $ stage-1 tail is 16 of these
+XB1NS VB1N pg2 VDD VDD sg13_lv_pmos w=4u l=2u ng=1 $ same as M3, 1:1 copy
+XB1P VB1P VB1P VDD VDD sg13_lv_pmos w=4u l=1u ng=1 $ stage-1 head is 16 of these
+XB1PS VB1P ng VSS VSS sg13_lv_nmos w=10u l=1u ng=2 $ same as M1, 1:1 copy
+XBNLO nbn nbn VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 $ wide, lowers VBN to set the dead zone
+XBNHI VBN VBN nbn VSS sg13_lv_nmos w=1u l=0.5u ng=1 $ upper diode of the VBN stack
+XBNS VBN pg2 VDD VDD sg13_lv_pmos w=4u l=2u ng=1 $ same as M3, 1:1 copy
+XBPHI pbp pbp VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ wide, raises VBP to set the dead zone
+XBPLO VBP VBP pbp VDD sg13_lv_pmos w=2u l=0.5u ng=1 $ lower diode of the VBP stack
+XBPS VBP ng VSS VSS sg13_lv_nmos w=10u l=1u ng=2 $ same as M1, 1:1 copy
+
+* output clamps in power-down
+XB1NOFF VB1N PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ only holds a gate line
+XB1POFF VB1P pdb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ only holds a gate line
+XBNOFF VBN PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ only holds a gate line
+XBPOFF VBP pdb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ only holds a gate line
+
+.ends

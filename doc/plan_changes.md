@@ -34,7 +34,11 @@ sampling edge, and three inverter delays later the small capacitor's bottom plat
 to VREFN on the positive gate and to VREFP on the negative gate. This steps the gates apart by
 Vref/4. The network holds this state until PHI1E rises again at the start of the next phi1, long
 after PHI2D has latched the decision. The -Vref/4 comparator is the same cell with VREFP and
-VREFN swapped. STROBE rises about 0.2 ns after PHI1E falls and stays high until CLK rises.
+VREFN swapped. STROBE rises 0.16 to 0.41 ns (fast to slow) after PHI1E falls and stays high until
+CLK rises. Inside the comparator the latch is released only once a local inverter chain shows that
+the threshold step has been applied, because at fast STROBE would otherwise arrive before the step.
+The split capacitor makes each comparator input about 300 fF, so the two comparators of the next
+stage add about 0.6 pF to each ringamp output, behind their long-channel input switches.
 
 The decisions are taken into two flip-flops of dac_logic at the rising edge of PHI2D. An
 undecided comparator leaves both outputs low, which gives DH = 0 and DL = 1, so D = 0. The DAC
@@ -52,6 +56,10 @@ clocks on a held correction voltage, and injects the correction into both summin
 small capacitors. CM_PRESET holds the correction at its no-correction level.
 
 ## Verification
+
+One whole-stage clock (residue_stage with the sequencer, next-stage load and references) costs
+about 17 s of CPU at typical: the stage bench simulates 25 clocks in 430 s. The longest deck, the
+wake-up bench, simulates 45 clocks. signoff runs the decks in parallel on the machine's cores.
 
 The stability figure is the worst peak-to-peak of VOUTP, VOUTN and their difference over the
 last 20 ns of a ten times longer amplification, at residues of zero, +0.4 V and about +/-0.76 V.
