@@ -43,10 +43,13 @@ let index = 0
 while index < 4
   let start = ends[index]
   meas tran t_hold when v(xdut.phi2e)=$&half fall=1 from=$&start
-  let t_first = t_hold - 20e-9
-  meas tran m_outp pp v(VOUTP) from=$&t_first to=$&t_hold
-  meas tran m_outn pp v(VOUTN) from=$&t_first to=$&t_hold
-  meas tran m_diff pp out_diff from=$&t_first to=$&t_hold
+  * amplification ends where PHI2E starts to fall, 0.2 ns before its midpoint; the next
+  * stage's sampling moves the output from there on
+  let t_last = t_hold - 0.2e-9
+  let t_first = t_last - 20e-9
+  meas tran m_outp pp v(VOUTP) from=$&t_first to=$&t_last
+  meas tran m_outn pp v(VOUTN) from=$&t_first to=$&t_last
+  meas tran m_diff pp out_diff from=$&t_first to=$&t_last
   echo "ripple: case=$&index outp=$&m_outp outn=$&m_outn diff=$&m_diff"
   let index = index + 1
 end

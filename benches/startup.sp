@@ -66,20 +66,21 @@ foreach node vbnb vb1nb vbpb vb1pb
   end
 end
 
-* a bias that never started sits at its off rails and looks settled
+* A bias that never started sits at its off rails and looks settled. It counts as not settled
+* within the 2 us that both cases observe, so the figure then fails its limit.
 foreach node vbna vb1na vbnb vb1nb
   if v($node)[length(v($node)) - 1] < 0.1
-    bias_output_at_off_rail
+    let worst = 2u
   end
 end
 foreach node vbpa vb1pa
   if v($node)[length(v($node)) - 1] > v(vdda)[length(v(vdda)) - 1] - 0.1
-    bias_output_at_off_rail
+    let worst = 2u
   end
 end
 foreach node vbpb vb1pb
   if v($node)[length(v($node)) - 1] > v(vddb)[length(v(vddb)) - 1] - 0.1
-    bias_output_at_off_rail
+    let worst = 2u
   end
 end
 

@@ -3,6 +3,8 @@ Design review
 
 The plan was reviewed by reading before any design work, and the findings were fixed in the
 plan before the circuits were drawn. A second review of the plan added the cases R2-1 to R2-4.
+The changes to the plan (doc/plan_changes.md) were then reviewed by reading against the
+specification alone, which gave R3-1 to R3-5.
 Each row names the test or run that covers the case. A row whose test is not built yet says so,
 and its item stands in ``signoff/pending``.
 
@@ -135,3 +137,38 @@ and its item stands in ``signoff/pending``.
      - The shorted-plate option is dropped. Cs always goes to VCM through the boosted switch
        for D = 0.
      - cmfb bench, whose held input changes segment between conversions.
+   * - R3-1 common-mode loop without gain
+     - serious
+     - A passive switched-capacitor loop leaves 80 mV of a 100 mV output common-mode error, so one
+       output reaches 1.02 V at slow with 1.08 V of supply.
+     - The plan text did not state the integrator. sc_cmfb integrates on a five-transistor OTA, and
+       doc/plan_changes.md now says so.
+     - cm_loop row at every corner.
+   * - R3-2 injection capacitor against beta
+     - minor
+     - A 100 mV correction needs at least 74 fF of injection capacitance, so beta falls to about
+       0.40 and 66 dB of open-loop gain no longer gives a 0.11% gain error.
+     - Beta is restated as about 0.40 with the 150 fF injection capacitors. The gain target is
+       67.2 dB. Not verified yet, because the open-loop transfer folds (design note 2).
+     - spectrum row (not built yet); a closed-loop gain bench is needed.
+   * - R3-3 wake-up tolerance
+     - serious
+     - The wakeup row accepts residues within 1 mV of their steady state, so a residue after READY
+       may sit 1.2 mV input-referred off the best-fit line, more than the nonlinearity row's 0.8 mV.
+     - None in this step. The 1 mV is the wakeup row's own definition and is locked. The static
+       error of the late residues is held by the wakeup figure's check against the ideal transfer
+       (the function row's error).
+     - wakeup row and its unit tests.
+   * - R3-4 CPU time
+     - minor
+     - At about 17 s a clock, the benches total about 16,900 CPU seconds, 35 to 52 minutes on 8
+       cores against the 30 minutes aimed at.
+     - Recorded. The wake-up sequence is simulated only where the sequencer acts. No row's counts
+       are reduced.
+     - README (CPU time of one clock) and the CI log.
+   * - R3-5 ringamp enabled before the DAC
+     - minor
+     - The DAC connects a delay cell after PHI2D while the ringamp starts at PHI2D, so for about
+       1 ns the loop runs with beta near 0.87 against a floating Cs.
+     - The ringamps run from the DAC window (dac_logic output RUN).
+     - settling and stability rows.

@@ -51,9 +51,19 @@ the two Cs bottom plates is dropped, because it made the output common mode depe
 
 ## Common-mode feedback
 
-sc_cmfb senses the output common mode at the end of amplification, integrates its error across
-clocks on a held correction voltage, and injects the correction into both summing nodes through
-small capacitors. CM_PRESET holds the correction at its no-correction level.
+sc_cmfb senses the output common mode at the end of amplification on two 73.5 fF capacitors. In
+phi1 their charge goes to the virtual ground of an integrator, a five-transistor OTA with a 73.5 fF
+integrating capacitor, which adds twice the sensed error to the correction voltage every clock.
+The correction is injected into both summing nodes through 150 fF capacitors whose far plates
+move from VCM to the correction voltage in phi2. The loop gain is about 0.75 a clock. The
+injection capacitors lower beta from about 0.47 to about 0.40. CM_PRESET shorts the integrating
+capacitor and turns the OTA off.
+
+## Ringamp enable
+
+The ringamps run from the DAC drive window of dac_logic (output RUN), which opens a delay cell
+after PHI2D, so the loop never starts against a floating Cs. Each ringamp holds its output at VCM
+until it runs, because Cf lands on the output at PHI2.
 
 ## Verification
 

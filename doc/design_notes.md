@@ -1,0 +1,90 @@
+# Design notes
+
+Each failure met while designing the stage, with its cause and the fix or the reason it is still
+open. Figures name the run that made them. All of them come from schematic simulations (no layout
+is drawn yet). "Scratch deck" means a closed-loop flip-around deck kept outside the project, with
+the real ringamp and bias generator, kit switches and the next-stage load.
+
+## Ringamp and bias generator
+
+1. DZD devices of 0.15/20 um conducted at mid-rail and latched the open-loop transfer. In this kit
+   a longer channel has a lower threshold (NMOS 0.50 V at 0.13 um, 0.20 V at 10 um). The DZD
+   devices are now 0.15/0.13 um, whose higher threshold keeps them weak at mid-rail.
+2. With 1 um series switches, the short DZD devices held the output at a rail. In the whole-stage
+   debug run at typical the N-side output stuck at 0.35 V while its summing node sat 60 mV below
+   VREFN. The positive DZD loop sourced more current than stage 2 could override. The series
+   switches are now 0.15/8 um, which caps the DZD current at a few uA. The open-loop DC transfer
+   still folds (41 mV of input hysteresis in benches/ringamp_ol.sp at typical), so the open-loop
+   gain is not defined there and the gain must be taken in closed loop.
+3. Cf lands on the output at PHI2, before the ringamp runs. A free output was pushed 0.25 V from
+   VCM there, which started the DZD latch. The output is now held at VCM until EN.
+4. The ringamp was enabled at PHI2D while the DAC connected a delay cell later, so for about 1 ns
+   the loop ran with beta near 0.87 against a floating Cs. The ringamps now run from the DAC
+   window (RUN output of dac_logic).
+5. A 1 um stage-1 input pair put a pole near 50 MHz and the loop oscillated. The pair is 0.35 um.
+6. Wider or shorter output devices (2/0.5 um, 3/0.25 um) rang at typical with a period of about
+   5 ns, because the path through stages 1 and 2 takes about 1.3 ns. The output devices are
+   1.4/0.35 and 0.5/0.35 um.
+7. A second-stage bias enhancement (an always-on pair between two stage-1 outputs) dropped 0.3 V
+   instead of the intended 0.1 V, which kept the stage-2 PMOS on and the output could not rise.
+   The scratch deck did not show it, because its error was taken against the end of a long phase
+   rather than the ideal residue. The pair was removed, and the scratch deck now also prints the
+   final value against the ideal.
+8. Open: the reconstruction error at typical is 2.3 mV against 1.6 mV (stage bench, typical,
+   schematic). The summing nodes settle 0.3 to 2 mV below VREFN, with the sign of an overshoot
+   that stopped inside the dead zone rather than of a finite gain. The input-referred dead zone,
+   about VDZ/(A1 A2), is of the order of a millivolt, and the creep that would close it is too slow
+   within the 22 ns window. Smaller dead zones (wider AP-CMOS devices) rang. A second error of about
+   1% of the residue appears when the next stage samples on PHI2E (the held value moves 2 to 4 mV
+   in the first 0.3 ns), which points at the next stage's comparator inputs; it is not traced yet.
+9. Open: slow has a limit cycle (70 mV of ripple in the scratch deck). The two-diode VBN and VBP
+   stacks do not fit in 1.08 V at -40 C (VBP falls to 28 mV), so the AP-CMOS pair conducts too
+   much and the dead zone collapses. Shifting VBN down and VBP up by up to 0.3 V and 0.45 V in the
+   scratch deck reduced but did not remove the limit cycle.
+10. Open: fast has 0.7 mV of ripple and 13 mV of error at 21 ns on the +0.4 V step in the scratch
+    deck, with or without the DZD branches.
+11. Open: the bias generator's power-down leakage is 0.88 uA at fast against its 0.3 uA share of
+    the sleep budget. Its mirror devices keep their drain voltage in power-down.
+
+## Comparator, clock generator and DAC logic
+
+1. The threshold step arrived after the strobe at typical. The inverter driving the tracking PMOS
+   was minimum size. It was enlarged, the reference switches widened, and the strobe is now gated
+   by the end of the local delay chain.
+2. At fast the 1 mV cases decided the wrong way, because STROBE came before the threshold step had
+   settled. Two long-channel inverters were added to the gating chain.
+3. The comparator bench's operating point did not converge at slow, with or without gear, because
+   of the floating gate nodes. The bench sets rshunt to 1 Tohm on every node, which adds well
+   under 1 nA.
+4. A first clock generator measured the phi2-to-phi1 gap from phi2d, which falls a gate later than
+   phi2. Phi1 now waits for both phi2 and phi2d to be low.
+5. Open: each comparator input is about 300 fF, because the smallest cap_cmim (73.5 fF) sets the
+   threshold network. The two comparators of the next stage add about 0.6 pF to each ringamp
+   output behind their input switches.
+
+## Sampling switch, VCM switch and CMFB
+
+1. The protection device went over VDD at PHI1 falling, because the clock-low inverter pulled to
+   VSS while GATE was still at VIN + VDD. The inverter's NMOS now returns to the boost capacitor's
+   bottom plate.
+2. Turn-off stalled at the top of the range. The LINK pull-up now runs from the internal clock, so
+   the pass device keeps GATE on the top plate until the bottom plate is down.
+3. The bottom plate was dragged 0.4 V below ground at PHI1 rising, because it was released before
+   GATE had its charge. A NAND of PHI1 and the internal clock keeps it grounded until then.
+4. Floating internal nodes kicked above VDD or below ground. A gate load on the internal clock and
+   a keeper on the middle node of the hold stack fixed both.
+5. The CMFB correction clipped at typical with 120 fF injection capacitors and a 2/1 um mirror, and
+   the error stayed at 15 mV. The injection capacitors are 150 fF and the mirror 8/1 um.
+6. The CMFB left -9.5 mV at fast, because its five-transistor OTA had too little gain with 1 um
+   channels at 85 C. Its devices now have 2 um channels.
+7. Open: for about 50 ps at PHI1 rising the boost capacitor's bottom plate dips to about -0.1 V,
+   and device stress reaches VDD + 0.08 V at typical and VDD + 0.1 V at fast (benches/bootstrap.sp).
+
+## Benches and simulation
+
+1. The stage bench first read each residue one clock early, so the record of clock 16 held the
+   input of clock 15. The read times now count clocks from the first edge after SLEEP falls.
+2. `meas ... find v(a,b)` is refused inside .control. The decks build difference vectors with
+   `let` and measure those.
+3. With reltol = 1e-4 the whole stage's operating point failed ("timestep too small") and a clock
+   cost 36 s. With the default reltol and gear it converges and a clock costs about 15 s.
