@@ -4,8 +4,8 @@ Residue stage core: nonlinearity over 33 inputs
 .include benches/lib/references.spice
 .include benches/lib/core_controls.spice
 
-* 33 levels from -0.75 V to 0.75 V, none within 12 mV of +/-Vref/4; one a clock from 200 ns
-.param first=-0.75 step=0.046875 start=201n period=50n
+* 33 levels from -0.74 V to 0.74 V, none within 15 mV of +/-Vref/4; one a clock from 200 ns
+.param first=-0.74 step=0.04625 start=201n period=50n
 
 Vdd VDD 0 {vdd}
 Vdd_next VDD_NEXT 0 {vdd}

@@ -38,7 +38,44 @@ stage.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematic simulations in ngspice (no layout is drawn yet). The row figures
+come from `make test` (its `signoff run signoff/stage.toml`) on a clean clone of this revision,
+except the fast linearity figure, which that run did not produce (its bench input levels were
+moved after it). A figure that misses its limit is listed in signoff/pending with its reason.
+
+| row | limit | typ | slow | fast | status |
+|---|---|---|---|---|---|
+| function_typ: reconstruction error (stage bench) | 1.6 mV | 2.31 | | | missed |
+| function: the same at every corner | 1.6 mV | 2.31 | 40.9 | 3.32 | missed |
+| residue_nonlinearity (linearity bench; the row is held on extracted ringamps) | 0.8 mV | 2.08 | 45.8 | | missed, layout not drawn |
+| residue_nonlinearity_mismatch, 8 samples | 0.8 mV | | 42.1 to 46.1 | | missed, layout not drawn |
+| settling (settling bench) | 1 mV | 0.12 | 25.2 | 12.5 | missed at slow and fast |
+| supply_power (power bench) | 1.2 mW | 0.34 | | | met |
+| powerdown_current (powerdown bench) | 5 uA | | | 2.0 | met |
+| wakeup (wakeup bench, input common mode 50 mV high) | 16 clocks | 7 | no value | 7 | missed at slow, where the stage does not settle |
+| ringamp_stability (stability bench) | 0.1 mV | 0.13 | 110.7 | 0.85 | missed |
+| cm_loop (cmfb bench) | 10 mV | 6.0 | 31.9 | 6.6 | missed at slow |
+| bias_startup (startup bench) | 200 ns | 66 | 74 | 58 | met |
+| sndr, sfdr, model_agreement | | | | | model not built |
+| logic_bench, logic_reset, flow rows | | | | | not built |
+
+Block figures from the make targets, schematic:
+
+| figure | typ | slow | fast | run |
+|---|---|---|---|---|
+| comparator decision time, +/-1 mV overdrive (DR-4) | 0.69 ns | 1.55 ns | 0.54 ns | `make comparator` (slow); typ and fast from benches/comparator.sp in plain ngspice |
+| comparator thresholds | +/-198 mV | +/-208 mV | +/-192 mV | same |
+| ringamp open-loop transfer (DR-1) | folded, 41 mV input hysteresis | | | `make ringamp-ol` |
+| sampling switch Ron, both devices | 15.6 ohm | 21.3 ohm | 14.1 ohm | benches/bootstrap.sp |
+| CPU time of one whole-stage clock (DR-11) | 15.4 s | | | stage bench, 25 clocks in 386 s at typ, one thread |
+
+The stage misses its typical reconstruction error, and the ringamps have a limit cycle at slow.
+doc/design_notes.md gives the causes found so far. The planted bias start-up fault is caught: with
+it the start-up row reads 2000 ns.
+
+The open-loop DC transfer of the ringamp folds, because the DZD loop holds the output at a rail
+once it is there, so its open-loop gain over VCM +/- 0.4 V has no value. The gain has to be taken
+in closed loop, which is a pending item.
 
 ## Tools
 
@@ -58,7 +95,8 @@ On a fresh machine, as root, with the kit under `$PDK_ROOT`:
 | `make test` | the test command: builds, runs the unit tests (pytest), then the same sign-off |
 
 `make comparator`, `make ringamp-ol CORNER=slow` and `make cputime` run the block benches and the
-timing of one whole-stage clock, which are kept out of CI.
+timing of one whole-stage clock, which are kept out of CI. On 8 cores `make test` takes about
+37 minutes, most of it in the eleven linearity runs.
 
 ## Layout of the repository
 

@@ -88,3 +88,15 @@ the real ringamp and bias generator, kit switches and the next-stage load.
    `let` and measure those.
 3. With reltol = 1e-4 the whole stage's operating point failed ("timestep too small") and a clock
    cost 36 s. With the default reltol and gear it converges and a clock costs about 15 s.
+4. At slow every whole-stage deck lost its operating point ("timestep too small"), from the
+   floating gate nodes of the comparators' threshold networks. The sign-off configuration sets
+   rshunt = 1e12 for every deck, which draws about 1 pA a node.
+5. The stability window first ended at PHI2E's midpoint and so took in the start of the next
+   stage's sampling, which moves the outputs by tens of millivolts (38 mV of apparent ripple at
+   typical). The window now ends 0.2 ns before that midpoint.
+6. With the start-up fault planted, the start-up deck stopped with an error, which is no catch.
+   A bias whose outputs stay at their off rails now counts as not settled within the 2 us that
+   both cases observe, and the figure (2000 ns) fails its limit.
+7. At fast one linearity input measured 9.6 mV from a threshold, because the pin voltage sits a
+   few millivolts off the source level. The 33 levels now run from -0.74 V to 0.74 V in steps of
+   46.25 mV, at least 15 mV from the thresholds.
