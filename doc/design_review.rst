@@ -24,8 +24,9 @@ and its item stands in ``signoff/pending``.
        sample the SNDR is 58.0 dB, with no margin.
      - Ringamp open-loop gain of at least 66 dB over VCM +/- 0.4 V at every corner, reached
        with the DZD devices.
-     - ``make ringamp-ol`` (benches/ringamp_ol.sp), gain recorded at typical in
-       doc/design_notes.md. The spectrum row at its worst sample is not built yet.
+     - ``make ringamp-ol`` (benches/ringamp_ol.sp) at typical shows the DZD loop folding the
+       open-loop DC transfer (41 mV of input hysteresis), so it gives no gain figure. A
+       closed-loop gain bench and the spectrum row are not built yet.
    * - DR-2 fit definition
      - serious
      - Fitting (D Vref + r)/2 against vin lets a flat gain error of 0.22% alone reach 0.57 mV.
@@ -37,7 +38,8 @@ and its item stands in ``signoff/pending``.
      - At slow, -40 C, 1.08 V a top-plate switch at VCM has about 0.1 V of gate drive.
      - Summing node reset to VREFN by a short NMOS. The DAC's VCM switch has a boosted gate
        (circuits/vcm_switch.spice) and is used for every D = 0 decision.
-     - function row at typical (met) and at every corner, linearity row at slow, power row.
+     - function rows at every corner and the linearity row at slow (both missed so far, for the
+       ringamp causes in doc/design_notes.md), power row (met).
    * - DR-4 stage 1 at slow
      - serious
      - Short devices at VDD/2 run deep in subthreshold at ss, -40 C, so a 1 mV decision
@@ -71,8 +73,8 @@ and its item stands in ``signoff/pending``.
      - If SLEEP passes the synchroniser and the clock stops, BIAS_EN stays high.
      - SLEEP clears the sequencer's flip-flops through their asynchronous resets. Only the
        release is synchronised.
-     - benches/powerdown.sp stops the clock on the first edge after SLEEP. The sequencer's
-       self-checking bench is not built yet.
+     - benches/powerdown.sp stops the clock 5 ns before SLEEP rises, so no clock edge follows
+       it (powerdown row met). The sequencer's self-checking bench is not built yet.
    * - DR-9 metastable benches
      - minor
      - Held inputs exactly at a threshold never resolve, and latches that never strobe sit at

@@ -108,4 +108,4 @@ timing of one whole-stage clock, which are kept out of CI. On 8 cores `make test
 | benches/ | ngspice decks; benches/lib holds the next-stage load, the references and the tie-cell enables; benches/post the measurement script |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
 | tests/ | unit tests of the scripts; tests/faults the planted faults |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review and the changes to the plan |
