@@ -39,16 +39,15 @@ stage.
 ## Results
 
 All figures are from schematic simulations in ngspice (no layout is drawn yet). The row figures
-come from `make test` (its `signoff run signoff/stage.toml`) on a clean clone of this revision,
-except the fast linearity figure, which that run did not produce (its bench input levels were
-moved after it). A figure that misses its limit is listed in signoff/pending with its reason.
+come from `make test` (its `signoff run signoff/stage.toml`) on a clean clone of this revision
+with an empty HOME, which ended SIGNOFF OPEN. A figure that misses its limit is listed in signoff/pending with its reason.
 
 | row | limit | typ | slow | fast | status |
 |---|---|---|---|---|---|
 | function_typ: reconstruction error (stage bench) | 1.6 mV | 2.31 | | | missed |
 | function: the same at every corner | 1.6 mV | 2.31 | 40.9 | 3.32 | missed |
-| residue_nonlinearity (linearity bench; the row is held on extracted ringamps) | 0.8 mV | 2.08 | 45.8 | | missed, layout not drawn |
-| residue_nonlinearity_mismatch, 8 samples | 0.8 mV | | 42.1 to 46.1 | | missed, layout not drawn |
+| residue_nonlinearity (linearity bench; the row is held on extracted ringamps) | 0.8 mV | 2.15 | 47.1 | 5.05 | missed, layout not drawn |
+| residue_nonlinearity_mismatch, 8 samples | 0.8 mV | | 43.3 to 47.3 | | missed, layout not drawn |
 | settling (settling bench) | 1 mV | 0.12 | 25.2 | 12.5 | missed at slow and fast |
 | supply_power (power bench) | 1.2 mW | 0.34 | | | met |
 | powerdown_current (powerdown bench) | 5 uA | | | 2.0 | met |
@@ -96,7 +95,7 @@ On a fresh machine, as root, with the kit under `$PDK_ROOT`:
 
 `make comparator`, `make ringamp-ol CORNER=slow` and `make cputime` run the block benches and the
 timing of one whole-stage clock, which are kept out of CI. On 8 cores `make test` takes about
-37 minutes, most of it in the eleven linearity runs.
+32 to 37 minutes, most of it in the eleven linearity runs.
 
 ## Layout of the repository
 
