@@ -42,12 +42,24 @@ XWCM vcm 0 cparasitic c=20f
 tran 1n 4u
 let worst = 0
 
+* A sample counts as outside when it is more than 2% from the line's final value, or within
+* 0.1 V of the line's off rail. A bias that never starts stays at its off rails, so its
+* outputs are outside to the end of the run and the figure fails its limit.
+
 * power-down release with the supply up, at 2 us
-let vddend = v(vdda)[length(v(vdda)) - 1]
-foreach node vbna vb1na vbpa vb1pa
+foreach node vbna vb1na
   let wave = v($node)
   let final = wave[length(wave) - 1]
-  let outside = abs(wave - final) gt 0.02 * final
+  let outside = (abs(wave - final) gt 0.02 * final) or (wave lt 0.1)
+  let settle = vecmax(outside * time) - 2u
+  if settle > worst
+    let worst = settle
+  end
+end
+foreach node vbpa vb1pa
+  let wave = v($node)
+  let final = wave[length(wave) - 1]
+  let outside = (abs(wave - final) gt 0.02 * final) or (wave gt v(vdda) - 0.1)
   let settle = vecmax(outside * time) - 2u
   if settle > worst
     let worst = settle
@@ -55,32 +67,22 @@ foreach node vbna vb1na vbpa vb1pa
 end
 
 * 1 us supply ramp, from its end at 1.1 us
-let vddend = v(vddb)[length(v(vddb)) - 1]
-foreach node vbnb vb1nb vbpb vb1pb
+foreach node vbnb vb1nb
   let wave = v($node)
   let final = wave[length(wave) - 1]
-  let outside = abs(wave - final) gt 0.02 * final
+  let outside = (abs(wave - final) gt 0.02 * final) or (wave lt 0.1)
   let settle = vecmax(outside * time) - 1.1u
   if settle > worst
     let worst = settle
   end
 end
-
-* A bias that never started sits at its off rails and looks settled. It counts as not settled
-* within the 2 us that both cases observe, so the figure then fails its limit.
-foreach node vbna vb1na vbnb vb1nb
-  if v($node)[length(v($node)) - 1] < 0.1
-    let worst = 2u
-  end
-end
-foreach node vbpa vb1pa
-  if v($node)[length(v($node)) - 1] > v(vdda)[length(v(vdda)) - 1] - 0.1
-    let worst = 2u
-  end
-end
 foreach node vbpb vb1pb
-  if v($node)[length(v($node)) - 1] > v(vddb)[length(v(vddb)) - 1] - 0.1
-    let worst = 2u
+  let wave = v($node)
+  let final = wave[length(wave) - 1]
+  let outside = (abs(wave - final) gt 0.02 * final) or (wave gt v(vddb) - 0.1)
+  let settle = vecmax(outside * time) - 1.1u
+  if settle > worst
+    let worst = settle
   end
 end
 

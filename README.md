@@ -58,15 +58,17 @@ with an empty HOME, which ended SIGNOFF OPEN. A figure that misses its limit is 
 | sndr, sfdr, model_agreement | | | | | model not built |
 | logic_bench, logic_reset, flow rows | | | | | not built |
 
-Block figures from the make targets, schematic:
+Block figures, schematic, from `signoff sim signoff/stage.toml BENCH --corner CORNER` on this
+revision (the make targets run the same benches):
 
-| figure | typ | slow | fast | run |
+| figure | typ | slow | fast | bench |
 |---|---|---|---|---|
-| comparator decision time, +/-1 mV overdrive (DR-4) | 0.69 ns | 1.55 ns | 0.54 ns | `make comparator` (slow); typ and fast from benches/comparator.sp in plain ngspice |
-| comparator thresholds | +/-198 mV | +/-208 mV | +/-192 mV | same |
-| ringamp open-loop transfer (DR-1) | folded, 41 mV input hysteresis | | | `make ringamp-ol` |
-| sampling switch Ron, both devices | 15.6 ohm | 21.3 ohm | 14.1 ohm | benches/bootstrap.sp |
-| CPU time of one whole-stage clock (DR-11) | 15.4 s | | | stage bench, 25 clocks in 386 s at typ, one thread |
+| comparator decision time, +/-1 mV overdrive (DR-4) | 0.68 ns | 1.55 ns | 0.52 ns | comparator |
+| comparator thresholds | +/-198.5 mV | +/-208.0 mV | +/-192.3 mV | comparator |
+| ringamp open-loop transfer (DR-1) | folded, 41 mV input hysteresis | | | ringamp_ol |
+| sampling switch Ron, both devices | 15.6 ohm | 21.3 ohm | 14.1 ohm | bootstrap |
+| largest voltage across a boost-circuit device | 1.31 V | 1.20 V | 1.42 V | bootstrap |
+| CPU time of one whole-stage clock (DR-11) | 15.8 s (395 s for 25 clocks) | | | stage, 25 clocks, one thread (`make cputime`) |
 
 The stage misses its typical reconstruction error, and the ringamps have a limit cycle at slow.
 doc/design_notes.md gives the causes found so far. The planted bias start-up fault is caught: with

@@ -78,7 +78,8 @@ the real ringamp and bias generator, kit switches and the next-stage load.
 6. The CMFB left -9.5 mV at fast, because its five-transistor OTA had too little gain with 1 um
    channels at 85 C. Its devices now have 2 um channels.
 7. Open: for about 50 ps at PHI1 rising the boost capacitor's bottom plate dips to about -0.1 V,
-   and device stress reaches VDD + 0.08 V at typical and VDD + 0.1 V at fast (benches/bootstrap.sp).
+   and device stress reaches VDD + 0.11 V at typical and VDD + 0.10 V at fast (bootstrap bench,
+   sampling and VCM switches).
 
 ## Benches and simulation
 
@@ -95,8 +96,9 @@ the real ringamp and bias generator, kit switches and the next-stage load.
    stage's sampling, which moves the outputs by tens of millivolts (38 mV of apparent ripple at
    typical). The window now ends 0.2 ns before that midpoint.
 6. With the start-up fault planted, the start-up deck stopped with an error, which is no catch.
-   A bias whose outputs stay at their off rails now counts as not settled within the 2 us that
-   both cases observe, and the figure (2000 ns) fails its limit.
+   A sample within 0.1 V of its line's off rail now counts as outside the 2% band, so a bias
+   that never starts stays outside to the end of the run. With the fault the figure is 2000 ns
+   at typical and slow, computed from the waveforms; the clean circuit gives 58 to 74 ns.
 7. At fast one linearity input measured 9.6 mV from a threshold, because the pin voltage sits a
    few millivolts off the source level. The 33 levels now run from -0.74 V to 0.74 V in steps of
    46.25 mV, at least 15 mV from the thresholds.
