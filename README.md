@@ -68,7 +68,7 @@ revision (the make targets run the same benches):
 | ringamp open-loop transfer (DR-1) | folded, 41 mV input hysteresis | | | ringamp_ol |
 | sampling switch Ron, both devices | 15.6 ohm | 21.3 ohm | 14.1 ohm | bootstrap |
 | largest voltage across a boost-circuit device | 1.31 V | 1.20 V | 1.42 V | bootstrap |
-| CPU time of one whole-stage clock (DR-11) | 15.8 s (395 s for 25 clocks) | | | stage, 25 clocks, one thread (`make cputime`) |
+| time of one whole-stage clock (DR-11) | 15.8 s (395 s for 25 clocks) | | | stage, 25 clocks, one ngspice thread, wall clock (`make cputime`) |
 
 The stage misses its typical reconstruction error, and the ringamps have a limit cycle at slow.
 doc/design_notes.md gives the causes found so far. The planted bias start-up fault is caught: with
