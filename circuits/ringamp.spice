@@ -2,12 +2,19 @@
 
 .subckt ringamp IN OUT AZ EN SLEEP VCM VBN VBP VB1N VB1P VDD VSS
 
-* local phase complements
-XAZINV azb AZ VDD VSS sg13g2_inv_1
-XENINV enb EN VDD VSS sg13g2_inv_1
-XSLINV sleepb SLEEP VDD VSS sg13g2_inv_1
-XIDLENOR idle EN SLEEP VDD VSS sg13g2_nor2_1
-XIDLEINV idleb idle VDD VSS sg13g2_inv_1
+* local phase complements, drawn with the pair
+XAZBP azb AZ VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XAZBN azb AZ VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XENBP enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XENBN enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XSLBP sleepb SLEEP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XSLBN sleepb SLEEP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIDP1 idlex EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ idle = EN nor SLEEP
+XIDP2 idle SLEEP idlex VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XIDN1 idle EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIDN2 idle SLEEP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIDBP idleb idle VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XIDBN idleb idle VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * stage 1, current-starved
 XS1P s1p VB1P VDD VDD sg13_lv_pmos w=96u l=0.5u ng=16 $ W/L 48x the 4/1 bias diode; 1.5x this did no better in the stage
