@@ -6,8 +6,10 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
+# compiled PCell code stays in build/, so that two runs never write the kit's caches at once
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache klayout -zz
 
-.PHONY: all deps sequencer test pytest signoff pending comparator ringamp-ol cputime clean
+.PHONY: all deps sequencer layout layout-png test pytest signoff pending comparator readout crossed ringamp-transfer ringamp-loop ringamp-quiescent cputime clean
 
 all: sequencer
 
@@ -15,7 +17,7 @@ all: sequencer
 build/deps.stamp:
 	@mkdir -p build
 	@missing=""; \
-	for tool in yosys ngspice signoff; do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
+	for tool in yosys ngspice klayout signoff; do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
 	if [ -n "$$missing" ]; then echo "required tools not found:$$missing"; exit 1; fi
 	@if ! $(PYTHON) -c 'import pytest' 2>/dev/null; then \
 		apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y python3-pytest; fi
@@ -32,10 +34,19 @@ build/wake_sequencer.spice: build/wake_sequencer.json scripts/netlist_to_spice.p
 	$(PYTHON) scripts/netlist_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice \
 		--top wake_sequencer --output $@
 
+# drawn ringamp pair
+layout: build/gds/ringamp_pair.gds
+
+build/gds/ringamp_pair.gds: layout/ringamp_pair.py circuits/ringamp.spice circuits/ringamp_pair.spice | build/deps.stamp
+	$(KLAYOUT) -r layout/ringamp_pair.py -rd out=$@
+
+layout-png: build/gds/ringamp_pair.gds
+	$(KLAYOUT) -r layout/ringamp_pair_png.py -rd gds=$< -rd png=doc/ringamp_pair_layout.png
+
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; $(MAKE) --no-print-directory pending; exit $$status
@@ -49,8 +60,33 @@ test: pytest signoff
 comparator: all
 	signoff sim signoff/stage.toml comparator --corner slow
 
-ringamp-ol: all
-	signoff sim signoff/stage.toml ringamp_ol --corner $(CORNER)
+readout: all
+	signoff sim signoff/stage.toml readout --corner $(CORNER)
+
+# block benches at the crossed corners
+crossed: all
+	@status=0; for bench in comparator bootstrap clock_gen; do \
+		signoff sim signoff/crossed/crossed.toml $$bench \
+			--corner sf_low,sf_high,fs_low,fs_high,slow_hot_low,slow_hot_high,fast_cold_low,fast_cold_high \
+			--out build/signoff/crossed.$$bench || status=1; \
+	done; exit $$status
+
+ringamp-transfer: all
+	signoff sim signoff/stage.toml ringamp_transfer --corner typ,slow,fast --out build/signoff/ringamp_transfer
+
+ringamp-loop: all
+	signoff sim signoff/stage.toml ringamp_loop --corner typ,slow,fast --out build/signoff/ringamp_loop
+
+# process corners, the crossed ones, then the eight mismatch samples at slow
+ringamp-quiescent: all
+	@status=0; \
+	signoff sim signoff/stage.toml ringamp_quiescent --schematic --corner typ,slow,fast \
+		--out build/signoff/ringamp_quiescent || status=1; \
+	signoff sim signoff/crossed/crossed.toml ringamp_quiescent --schematic --corner sf_low,sf_high,fs_low,fs_high \
+		--out build/signoff/ringamp_quiescent.crossed || status=1; \
+	signoff sim signoff/stage.toml ringamp_quiescent --schematic --corner slow --samples 8 \
+		--out build/signoff/ringamp_quiescent.samples || status=1; \
+	exit $$status
 
 # CPU seconds of one whole-stage clock: the stage bench simulates 25 clocks at typical
 cputime: all

@@ -19,27 +19,29 @@ Xp1drv PHI1 P1N VDD VSS sg13g2_inv_4
 Xp1comp PHI1B PHI1 VDD VSS sg13g2_inv_4
 
 * phi2 may start only once phi1 has been low for a while
-Xp1dly P1DLY PHI1 VDD VSS sg13g2_dlygate4sd2_1
+Xp1dly P1DLY PHI1 VDD VSS sg13g2_dlygate4sd3_1
 Xp1gone P1GONE P1DLY VDD VSS sg13g2_inv_1
 
 * phi2e and phi2
 Xp2egate P2EN CLKB ENQ P1GONE VDD VSS sg13g2_nand3_1
 Xp2edrv PHI2E P2EN VDD VSS sg13g2_inv_4
 Xp2ecomp PHI2EB PHI2E VDD VSS sg13g2_inv_4
-Xp2edly P2EDLY PHI2E VDD VSS sg13g2_dlygate4sd2_1
+Xp2edly P2EDLY PHI2E VDD VSS sg13g2_dlygate4sd3_1
 Xp2gate P2N PHI2E P2EDLY VDD VSS sg13g2_nor2_2
 Xp2drv PHI2 P2N VDD VSS sg13g2_inv_4
 Xp2comp PHI2B PHI2 VDD VSS sg13g2_inv_4
 
-* phi2d, a short delay after phi2 and low again with it
-Xp2ddly P2DDLY PHI2 VDD VSS sg13g2_buf_1
+* phi2d, after the slowest comparator decision with 1 mV of overdrive at slow, and low
+* again with phi2
+Xp2ddly P2DDLY PHI2 VDD VSS sg13g2_dlygate4sd3_1
 Xp2dgate P2DN PHI2 P2DDLY VDD VSS sg13g2_nand2_2
 Xp2ddrv PHI2D P2DN VDD VSS sg13g2_inv_4
 Xp2dcomp PHI2DB PHI2D VDD VSS sg13g2_inv_2
 
 * phi1 may start only once phi2 and phi2d have been low for a while
 Xp2off P2OFF PHI2 PHI2D VDD VSS sg13g2_nor2_1
-Xp2gone P2GONE P2OFF VDD VSS sg13g2_dlygate4sd3_1
+Xp2gone P2GONE1 P2OFF VDD VSS sg13g2_dlygate4sd3_1
+Xp2gone2 P2GONE P2GONE1 VDD VSS sg13g2_dlygate4sd1_1 ; 0.5 ns at ff, 1.32 V, -40 C
 
 * strobe, about 0.2 ns after phi1e falls and low from the CLK rise on
 Xstgate STN ENQB CLK PHI1E VDD VSS sg13g2_or3_1

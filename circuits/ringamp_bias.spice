@@ -30,7 +30,7 @@ XB1PS VB1P ng VSS VSS sg13_lv_nmos w=10u l=1u ng=2 $ same as M1, 1:1 copy
 XBNLO nbn nbn VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 $ wide, lowers VBN to set the dead zone
 XBNHI VBN VBN nbn VSS sg13_lv_nmos w=1u l=0.5u ng=1 $ upper diode of the VBN stack
 XBNS VBN pg2 VDD VDD sg13_lv_pmos w=4u l=2u ng=1 $ same as M3, 1:1 copy
-XBPHI pbp pbp VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ wide, raises VBP to set the dead zone
+XBPHI pbp pbp VDD VDD sg13_lv_pmos w=12u l=0.5u ng=2 $ wide, raises VBP to set the dead zone; 8 um left typ settling at 1.07 mV
 XBPLO VBP VBP pbp VDD sg13_lv_pmos w=2u l=0.5u ng=1 $ lower diode of the VBP stack
 XBPS VBP ng VSS VSS sg13_lv_nmos w=10u l=1u ng=2 $ same as M1, 1:1 copy
 

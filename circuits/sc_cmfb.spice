@@ -32,12 +32,13 @@ Xpreset_out VCM CORRECT PRESET PRESETB VDD VSS cmfb_gate
 Xpreset_sum VCM VIRTUAL PRESET PRESETB VDD VSS cmfb_gate
 
 * integrating amplifier, inputs at VCM
-* Long input devices keep the threshold low at slow, cold and the offset small. The tail
+* Long input devices keep the threshold low at slow, cold and the offset small, and 3 um
+* channels give the gain that holds the common-mode residue under 10 mV. The tail
 * runs in triode from PRESETB, so the amplifier draws nothing while preset.
-Xin_p MIRROR VCM TAIL VSS sg13_lv_nmos w=4u l=2u ng=1
-Xin_n CORRECT VIRTUAL TAIL VSS sg13_lv_nmos w=4u l=2u ng=1
-Xload_p MIRROR MIRROR VDD VDD sg13_lv_pmos w=8u l=2u ng=1
-Xload_n CORRECT MIRROR VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+Xin_p MIRROR VCM TAIL VSS sg13_lv_nmos w=6u l=3u ng=1
+Xin_n CORRECT VIRTUAL TAIL VSS sg13_lv_nmos w=6u l=3u ng=1
+Xload_p MIRROR MIRROR VDD VDD sg13_lv_pmos w=12u l=3u ng=1
+Xload_n CORRECT MIRROR VDD VDD sg13_lv_pmos w=12u l=3u ng=1
 Xtail TAIL PRESETB VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
 
 .ends sc_cmfb

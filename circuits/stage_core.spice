@@ -59,8 +59,8 @@ Xamps AMP_IN_P AMP_IN_N VOUTP VOUTN PHI1 AMP_RUN SLEEP VCM VBN VBP VB1N VB1P VDD
 Xcmfb VOUTP VOUTN SUM_P SUM_N VCM PHI1 PHI1B PHI2 PHI2B CM_PRESET VDD VSS sc_cmfb
 
 * comparators at +Vref/4 and -Vref/4 (references swapped)
-Xcmp_high VINP VINN VREFP VREFN VCM PHI1E STROBE CMP_RST QH QBH VDD VSS strongarm
-Xcmp_low VINP VINN VREFN VREFP VCM PHI1E STROBE CMP_RST QL QBL VDD VSS strongarm
+Xcmp_high VINP VINN VREFP VREFN VCM PHI1E PHI1 STROBE CMP_RST QH QBH VDD VSS strongarm
+Xcmp_low VINP VINN VREFN VREFP VCM PHI1E PHI1 STROBE CMP_RST QL QBL VDD VSS strongarm
 
 * decisions and DAC drives
 Xdac_logic QH QBL PHI2D RST_N DH DL REFP_P_B REFN_P VCM_P REFP_N_B REFN_N VCM_N AMP_RUN VDD VSS

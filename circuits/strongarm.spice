@@ -1,50 +1,78 @@
 * StrongARM comparator with a switched-capacitor threshold of Vref/4
 
-.subckt strongarm INP INN VREFP VREFN VCM PHI1E STROBE RST Q QB VDD VSS
+.subckt strongarm INP INN VREFP VREFN VCM PHI1E PHI1 STROBE RST Q QB VDD VSS
 
-* phase copies for the threshold network
-* The reference switches close three inverter delays after PHI1E falls, once the gate
-* nodes float, so the threshold step is never shared with the input. E7B then marks the
-* step as settled and releases the strobe, because at fast STROBE comes before it.
-Xe1p E1B PHI1E VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 ; drives both tracking PMOS
-Xe1n E1B PHI1E VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
-Xe2p E2 E1B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-Xe2n E2 E1B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-Xe3p E3B E2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ; fast reference switch turn-on
-Xe3n E3B E2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-Xe4p E4 E3B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
-Xe4n E4 E3B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-Xe5p E5B E4 VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1 ; long channel sets the settling wait
-Xe5n E5B E4 VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1
-Xe6p E6 E5B VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1
-Xe6n E6 E5B VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1
-Xe7p E7B E6 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-Xe7n E7B E6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* The input is sampled on the bottom plates of C1 (two unit capacitors a side) while the
+* gate nodes are held at VDD. PHI1 opens the gate switches, which fixes the charge; the
+* bottom plates are then released and pulled to VSS while C2 on GP steps from VCM to VREFN.
+* That leaves GP - GN = a (vin - (VCM - VREFN) C2/C1), a threshold of Vref/4 set by the
+* capacitor ratio alone, with the gates near VDD - a VCM. Only C1 and its switches load the
+* input, and both return switches have full drive at every corner. The swapped references
+* of the -Vref/4 instance reach the step through VREFN, so VREFP and PHI1E are unconnected.
 
-* input tracking switches
-Xtpn INP PHI1E GP VSS sg13_lv_nmos w=4u l=0.5u ng=2 ; long channel for drive at mid-rail, tau near 0.3 ns
-Xtpp INP E1B GP VDD sg13_lv_pmos w=8u l=0.5u ng=2
-Xtnn INN PHI1E GN VSS sg13_lv_nmos w=4u l=0.5u ng=2
-Xtnp INN E1B GN VDD sg13_lv_pmos w=8u l=0.5u ng=2
+* local phases from PHI1
+* Tracking waits for the return switches to be off and they wait for tracking to be off, so
+* an input is never pulled to VSS. The gate switches open first, on F1B.
+Xf1p F1B PHI1 VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 ; drives both gate switches
+Xf1n F1B PHI1 VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
+Xf2p F2 F1B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+Xf2n F2 F1B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+Xtkp1 TRKB F2 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 ; nand of F2 and RETD
+Xtkp2 TRKB RETD VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
+Xtkn1 TRKB F2 TKX VSS sg13_lv_nmos w=3u l=0.13u ng=1
+Xtkn2 TKX RETD VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
+Xtrp TRK TRKB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+Xtrn TRK TRKB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+Xtdp TRKD TRK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+Xtdn TRKD TRK VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xrtp1 RETB F1B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; nand of F1B and TRKD
+Xrtp2 RETB TRKD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+Xrtn1 RETB F1B RTX VSS sg13_lv_nmos w=2u l=0.13u ng=1
+Xrtn2 RTX TRKD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+Xrep RET RETB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+Xren RET RETB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+Xrtdp RETD RET VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+Xrtdn RETD RET VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xrdyp READY RETD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+Xrdyn READY RETD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* threshold network, P side
-* CA and CB hold the input against VCM. After sampling CB moves to VREFN, which steps
-* GP down by (VCM - VREFN) CB / (CA + CB + Cgate), an eighth of Vref. CA is trimmed for
-* about 45 fF of gate and switch capacitance on GP.
-XcaP GP VCM cap_cmim w=10.9u l=10.9u ; sets the ratio to 1/4 with the parasitics
-XcbP GP BP cap_cmim w=7u l=7u ; smallest cap_cmim
-Xbpcn BP PHI1E VCM VSS sg13_lv_nmos w=2u l=0.5u ng=1 ; mid-rail switch, long channel
-Xbpcp BP E1B VCM VDD sg13_lv_pmos w=4u l=0.5u ng=1
-Xbprn BP E3B VREFN VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; step settles within about 0.15 ns
-Xbprp BP E4 VREFN VDD sg13_lv_pmos w=8u l=0.13u ng=2
+* gate switches to VDD
+Xgpp GP F1B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+Xgnp GN F1B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 
-* threshold network, N side, stepping up to VREFP
-XcaN GN VCM cap_cmim w=10.9u l=10.9u
-XcbN GN BN cap_cmim w=7u l=7u
-Xbncn BN PHI1E VCM VSS sg13_lv_nmos w=2u l=0.5u ng=1
-Xbncp BN E1B VCM VDD sg13_lv_pmos w=4u l=0.5u ng=1
-Xbnrn BN E3B VREFP VSS sg13_lv_nmos w=4u l=0.13u ng=2
-Xbnrp BN E4 VREFP VDD sg13_lv_pmos w=8u l=0.13u ng=2
+* input switches to the bottom plates
+* GP rises with INP - INN, so it samples INN on its own bottom plate. The channel of the
+* switch loads the input as much as its junctions, so the NMOS carries mid-rail alone
+* (0.3 um has the least resistance per gate area there at slow) and a short PMOS covers
+* the top of the range.
+Xsnn INN TRK SN VSS sg13_lv_nmos w=6u l=0.3u ng=2
+Xsnp INN TRKB SN VDD sg13_lv_pmos w=2u l=0.13u ng=1
+Xspn INP TRK SP VSS sg13_lv_nmos w=6u l=0.3u ng=2
+Xspp INP TRKB SP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+
+* sampling capacitors, top plate on the input side
+Xc1pa SN GP cap_cmim w=7u l=7u ; C1 = two unit capacitors, exact 2:1 with C2
+Xc1pb SN GP cap_cmim w=7u l=7u
+Xc1na SP GN cap_cmim w=7u l=7u
+Xc1nb SP GN cap_cmim w=7u l=7u
+
+* bottom plates to VSS after sampling
+Xretn SN RET VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+Xretp SP RET VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+* threshold step on GP, C2 from VCM to VREFN
+Xc2p BP GP cap_cmim w=7u l=7u ; smallest cap_cmim
+Xbcn BP TRK VCM VSS sg13_lv_nmos w=1u l=0.3u ng=1 ; only needs the tracking phase
+Xbrn BP RET VREFN VSS sg13_lv_nmos w=8u l=0.13u ng=2 ; step settles within about 0.1 ns
+Xbrp BP RETB VREFN VDD sg13_lv_pmos w=16u l=0.13u ng=4 ; VREFP for the -Vref/4 instance
+
+* matching C2 on GN, held at VREFN through copies of the step switches
+* The tail's turn-on pulls both gates down by about 50 mV through the input pair. Unless
+* both C2 bottom plates see the same switch impedance, the gates part by a few millivolts
+* while the latch decides, a dynamic offset of 5 to 10 mV at the input.
+Xc2n BN GN cap_cmim w=7u l=7u
+Xbnn BN VDD VREFN VSS sg13_lv_nmos w=8u l=0.13u ng=2
+Xbnp BN VSS VREFN VDD sg13_lv_pmos w=16u l=0.13u ng=4
 
 * gate nodes to ground in reset
 Xrgp GP RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small, it only has to clear a floating node
@@ -52,9 +80,9 @@ Xrgn GN RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * strobe, held off by RST and until the threshold step is in
 Xsp1 STB STROBE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-Xsp2 STB E7B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+Xsp2 STB READY VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 Xsn1 STB STROBE STBX VSS sg13_lv_nmos w=2u l=0.13u ng=1
-Xsn2 STBX E7B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+Xsn2 STBX READY VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 Xgp1 GOX STB VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 ; series pair drives the tail and four reset gates
 Xgp2 GO RST GOX VDD sg13_lv_pmos w=6u l=0.13u ng=2
 Xgn1 GO STB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1

@@ -174,3 +174,78 @@ and its item stands in ``signoff/pending``.
        1 ns the loop runs with beta near 0.87 against a floating Cs.
      - The ringamps run from the DAC window (dac_logic output RUN).
      - settling and stability rows.
+
+Review of the first cut
+-----------------------
+
+The first cut was run at the three corners with its internal nodes saved, and the revised plan was
+reviewed by reading against the specification alone. R4-1 to R4-4 come from the waveforms and
+R4-5 to R4-8 from the reading. The fixes stand in the plan. Where the circuit does not carry the
+fix yet, the row says so and the rows it covers stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 30 30 22
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R4-1 dead zone fixed across corners
+     - serious
+     - At fast the output stage sits deep in its dead zone and the summing nodes are 3 to 5 mV off
+       when PHI2E falls. At slow the VBP stack does not fit in 1.08 V, the dead zone vanishes and
+       both ringamps oscillate with 60 mV at the outputs.
+     - Not carried yet. Replica stacks, decoupled lines, a resized first cut and a new core were
+       tried (design notes 14 to 16). None holds at slow, where every variant keeps a limit cycle,
+       so the first cut stays with its two-diode stacks.
+     - settling, ringamp_stability, function and linearity rows at every corner (pending at slow
+       and fast); ``make ringamp-quiescent``.
+   * - R4-2 comparator kick at the sampling edge
+     - serious
+     - The next stage's comparators opened their input switches on the edge that samples the
+       residue, and the held residue differed from the outputs just before the edge by up to
+       1.7 mV at typ and 4.3 mV at fast.
+     - The comparators' input switches open on PHI1, after PHI1E, and the threshold step and the
+       strobe follow. PHI2D waits for the slowest decision at slow with 1 mV of overdrive.
+     - function_typ row (met); ``make readout``.
+   * - R4-3 shared bias lines move
+     - serious
+     - VBN and VBP carry 20 fF and move by 50 mV with the slow limit cycle.
+     - Not carried yet. 1.3 pF on every line, with the line currents raised four times for
+       start-up, made the first cut settle worse at typ (stage bench 3.18 mV against 2.31 mV), so
+       it waits for a ringamp that does not ring at slow (design note 14).
+     - ringamp_stability row at every corner (pending at slow).
+   * - R4-4 read-out at the sampling edge
+     - minor
+     - Outputs read at PHI2E's midpoint carry the kick, and the plates read later carry part of it.
+     - Benches read the next stage's plates 0.15 ns after PHI2E's midpoint. With the kick gone the
+       outputs just before the edge and the held residue agree.
+     - every whole-stage bench; ``make readout``.
+   * - R4-5 replica regulated in a state the ringamps never reach
+     - serious
+     - A replica held at VCM through a DC path can carry unequal NMOS and PMOS currents, 0.37 to
+       2.7 times k I_ref.
+     - Not carried yet. A replica ringamp in unity feedback oscillated or relaxed rail to rail in
+       every form tried (design note 16), so no regulation loop is built.
+     - ``make ringamp-quiescent`` (nine levels, five process corners, eight samples).
+   * - R4-6 ringamp targets looser than the budgets
+     - serious
+     - Settling adds with sign to the gain error, so a ringamp that just meets the 1 mV row leaves
+       57.1 dB.
+     - The settling bench keeps the 1 mV row. The 0.2 mV target for +/-0.8 V residues is checked
+       in ``make ringamp-transfer`` and in the pair_step bench, not met by the first cut.
+     - settling row; spectrum row (not built yet).
+   * - R4-7 pole ratio falls cold
+     - serious
+     - Stage poles fall as T while the crossover rises, so a margin set at 27 C is lost at -40 C.
+     - Measured with ``make ringamp-loop``. The new core of design note 16 reached 57 to 91
+       degrees at the three corners in small signal, but its transient still rang at slow.
+     - ``make ringamp-loop`` at slow and fast.
+   * - R4-8 CI time
+     - minor
+     - The rows' transients add up to about 800 whole-stage clocks, 27 minutes on 8 cores before
+       extraction, DRC, LVS and the flow.
+     - Each bench's time is recorded from the CI log in the README.
+     - the CI log of each landing.

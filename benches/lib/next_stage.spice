@@ -14,8 +14,8 @@ Xreset_n SUM_N PHI1E VREFN VSS sg13_lv_nmos w=5u l=0.13u ng=1
 
 * its two comparators, never reset
 Xtie RST VDD VSS sg13g2_tielo
-Xcmp_high INP INN VREFP VREFN VCM PHI1E STROBE RST QH QBH VDD VSS strongarm
-Xcmp_low INP INN VREFN VREFP VCM PHI1E STROBE RST QL QBL VDD VSS strongarm
+Xcmp_high INP INN VREFP VREFN VCM PHI1E PHI1 STROBE RST QH QBH VDD VSS strongarm
+Xcmp_low INP INN VREFN VREFP VCM PHI1E PHI1 STROBE RST QL QBL VDD VSS strongarm
 
 * wire from this stage
 Xw_in_p INP VSS cparasitic c=20f

@@ -1,0 +1,164 @@
+Ringamp pair: output-stage quiescent current at nine settled output levels
+.include circuits/ringamp_bias.spice
+.include circuits/bootstrap_switch.spice
+.include circuits/vcm_switch.spice
+.include circuits/clock_gen.spice
+.include circuits/dac_logic.spice
+.include circuits/strongarm.spice
+.include benches/lib/next_stage.spice
+.include benches/lib/references.spice
+
+* residue levels
+* Level k is a differential residue of -0.8 V + k 0.2 V, so each output moves 0.1 V a level
+* over VCM +/- 0.4 V, and each level is amplified ten times longer than normal.
+.param t0=200n
+.param period=275n
+.func residue(k) {-0.8 + 0.2 * k}
+.func decision(k) {k <= 4 ? 1 : -1}
+.func side(k) {(residue(k) + decision(k) * (vrefp - vrefn)) / 4}
+.func change(k) {t0 + k * period - 100n}
+
+* supply ramp
+* The run starts from zero (uic), because the operating point does not converge at every corner.
+Vdd VDD 0 pwl(0 0 20n {vdd})
+Vdd_next VDD_NEXT 0 pwl(0 0 20n {vdd})
+Xrefs VREFP VREFN VCM 0 references
+Xtie_hi ENABLE VDD 0 sg13g2_tiehi
+Xtie_lo SLEEP VDD 0 sg13g2_tielo
+
+* clock: four normal periods while the bias starts, then nine periods of 25 ns phi1 and 250 ns phi2
+Vclk_a CLK_A 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n 4)
+Vclk_b CLK_SOURCE CLK_A pulse(0 {vdd} {t0} 100p 100p 24.9n {period} 10)
+Xclk CLK_SOURCE CLK 0 rsil w=2u l=13u
+Xclocks CLK ENABLE PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB PHI2D PHI2DB STROBE VDD 0
++ clock_gen
+
+* decisions from the bench, changed with the input before level 5
+Vqh QH_SOURCE 0 pwl(0 {vdd} {change(5)} {vdd} {change(5)+1n} 0)
+Vqbl QBL_SOURCE 0 pwl(0 0 {change(5)} 0 {change(5)+1n} {vdd})
+Xqh QH_SOURCE QH 0 rsil w=2u l=13u
+Xqbl QBL_SOURCE QBL 0 rsil w=2u l=13u
+Xdac_logic QH QBL PHI2D ENABLE DH DL REFP_P_B REFN_P VCM_P REFP_N_B REFN_N VCM_N AMP_RUN VDD 0
++ dac_logic
+
+* inputs, each level set 100 ns before its phi1
+Vinp INP_SOURCE 0 pwl(0 {vcm+side(0)}
++ {change(1)} {vcm+side(0)} {change(1)+1n} {vcm+side(1)}
++ {change(2)} {vcm+side(1)} {change(2)+1n} {vcm+side(2)}
++ {change(3)} {vcm+side(2)} {change(3)+1n} {vcm+side(3)}
++ {change(4)} {vcm+side(3)} {change(4)+1n} {vcm+side(4)}
++ {change(5)} {vcm+side(4)} {change(5)+1n} {vcm+side(5)}
++ {change(6)} {vcm+side(5)} {change(6)+1n} {vcm+side(6)}
++ {change(7)} {vcm+side(6)} {change(7)+1n} {vcm+side(7)}
++ {change(8)} {vcm+side(7)} {change(8)+1n} {vcm+side(8)})
+Vinn INN_SOURCE 0 pwl(0 {vcm-side(0)}
++ {change(1)} {vcm-side(0)} {change(1)+1n} {vcm-side(1)}
++ {change(2)} {vcm-side(1)} {change(2)+1n} {vcm-side(2)}
++ {change(3)} {vcm-side(2)} {change(3)+1n} {vcm-side(3)}
++ {change(4)} {vcm-side(3)} {change(4)+1n} {vcm-side(4)}
++ {change(5)} {vcm-side(4)} {change(5)+1n} {vcm-side(5)}
++ {change(6)} {vcm-side(5)} {change(6)+1n} {vcm-side(6)}
++ {change(7)} {vcm-side(6)} {change(7)+1n} {vcm-side(7)}
++ {change(8)} {vcm-side(7)} {change(8)+1n} {vcm-side(8)})
+Xinp INP_SOURCE VINP 0 rsil w=2u l=13u
+Xinn INN_SOURCE VINN 0 rsil w=2u l=13u
+
+* bias
+Xbias PD VBN VBP VB1N VB1P VDD 0 ringamp_bias
+Xpd PD VDD 0 sg13g2_tielo
+
+* flip-around network, P side, as in stage_core
+Xsample_p VINP CS_P CF_P PHI1 PHI1B VDD 0 bootstrap_switch
+Xcs_p SUM_P CS_P cap_cmim w=16.33u l=16.33u
+Xcf_p SUM_P CF_P cap_cmim w=16.33u l=16.33u
+Xreset_p SUM_P PHI1E VREFN 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xos_p SUM_P AMP_IN_P cap_cmim w=18.26u l=18.26u
+Xinj_p SUM_P VCM cap_cmim w=10u l=10u
+Xflip_pn CF_P PHI2 VOUTP 0 sg13_lv_nmos w=8u l=0.3u ng=2
+Xflip_pp CF_P PHI2B VOUTP VDD sg13_lv_pmos w=16u l=0.3u ng=4
+Xdac_pp CS_P REFP_P_B VREFP VDD sg13_lv_pmos w=8u l=0.13u ng=2
+Xdac_pn CS_P REFN_P VREFN 0 sg13_lv_nmos w=4u l=0.13u ng=1
+Xdac_pc VCM CS_P VCM_P VCM_P_B VDD 0 vcm_switch
+Xdac_pc_inv VCM_P_B VCM_P VDD 0 sg13g2_inv_1
+
+* N side
+Xsample_n VINN CS_N CF_N PHI1 PHI1B VDD 0 bootstrap_switch
+Xcs_n SUM_N CS_N cap_cmim w=16.33u l=16.33u
+Xcf_n SUM_N CF_N cap_cmim w=16.33u l=16.33u
+Xreset_n SUM_N PHI1E VREFN 0 sg13_lv_nmos w=10u l=0.13u ng=2
+Xos_n SUM_N AMP_IN_N cap_cmim w=18.26u l=18.26u
+Xinj_n SUM_N VCM cap_cmim w=10u l=10u
+Xflip_nn CF_N PHI2 VOUTN 0 sg13_lv_nmos w=8u l=0.3u ng=2
+Xflip_np CF_N PHI2B VOUTN VDD sg13_lv_pmos w=16u l=0.3u ng=4
+Xdac_np CS_N REFP_N_B VREFP VDD sg13_lv_pmos w=8u l=0.13u ng=2
+Xdac_nn CS_N REFN_N VREFN 0 sg13_lv_nmos w=4u l=0.13u ng=1
+Xdac_nc VCM CS_N VCM_N VCM_N_B VDD 0 vcm_switch
+Xdac_nc_inv VCM_N_B VCM_N VDD 0 sg13g2_inv_1
+
+* the pair
+Xpair AMP_IN_P AMP_IN_N VOUTP VOUTN PHI1 AMP_RUN SLEEP VCM VBN VBP VB1N VB1P VDD 0 ringamp_pair
+
+* next stage, CMFB sense capacitors and wires
+Xload VOUTP VOUTN PHI2 PHI2B PHI2E PHI1 VREFP VREFN VCM VDD_NEXT 0 next_stage
+Xsense_p VOUTP VCM cap_cmim w=7u l=7u
+Xsense_n VOUTN VCM cap_cmim w=7u l=7u
+Xw_sum_p SUM_P 0 cparasitic c=8f
+Xw_sum_n SUM_N 0 cparasitic c=8f
+Xw_out_p VOUTP 0 cparasitic c=15f
+Xw_out_n VOUTN 0 cparasitic c=15f
+Xw_vbn VBN 0 cparasitic c=20f
+Xw_vbp VBP 0 cparasitic c=20f
+Xw_vb1n VB1N 0 cparasitic c=20f
+Xw_vb1p VB1P 0 cparasitic c=20f
+Cdh DH 0 5f
+Cdl DL 0 5f
+
+.control
+* output devices of both ringamps, and the bias generator's replicas of them, whose current
+* scaled by the ratio of W/L is the quiescent current it sets for the main devices
+set pmos_p = n.xpair.xampp.xo3p.nsg13_lv_pmos
+set nmos_p = n.xpair.xampp.xo3n.nsg13_lv_nmos
+set pmos_n = n.xpair.xampn.xo3p.nsg13_lv_pmos
+set nmos_n = n.xpair.xampn.xo3n.nsg13_lv_nmos
+set replica_p = n.xbias.xsp3.nsg13_lv_pmos
+set replica_n = n.xbias.xsn3.nsg13_lv_nmos
+
+save v(VOUTP) v(VOUTN) v(VCM) @{$pmos_p}[ids] @{$nmos_p}[ids] @{$pmos_n}[ids] @{$nmos_n}[ids]
+save @{$replica_p}[ids] @{$replica_n}[ids]
+tran 1n 2680n uic
+
+let current_pp = @{$pmos_p}[ids]
+let current_np = @{$nmos_p}[ids]
+let current_pn = @{$pmos_n}[ids]
+let current_nn = @{$nmos_n}[ids]
+let scale_p = (@{$pmos_p}[w] / @{$pmos_p}[l] * @{$pmos_p}[mult]) / (@{$replica_p}[w] / @{$replica_p}[l] * @{$replica_p}[mult])
+let scale_n = (@{$nmos_p}[w] / @{$nmos_p}[l] * @{$nmos_p}[mult]) / (@{$replica_n}[w] / @{$replica_n}[l] * @{$replica_n}[mult])
+let target_p = @{$replica_p}[ids] * scale_p
+let target_n = @{$replica_n}[ids] * scale_n
+
+let level = 0
+while level < 9
+  let t_end = 200e-9 + (level + 1) * 275e-9 - 1e-9
+  let outp = 1e30
+  let outn = 1e30
+  let vcmv = 1e30
+  let ipp = 0
+  let inp = 0
+  let ipn = 0
+  let inn = 0
+  let targetp = 0
+  let targetn = 0
+  meas tran outp find v(VOUTP) at=$&t_end
+  meas tran outn find v(VOUTN) at=$&t_end
+  meas tran vcmv find v(VCM) at=$&t_end
+  meas tran ipp find current_pp at=$&t_end
+  meas tran inp find current_np at=$&t_end
+  meas tran ipn find current_pn at=$&t_end
+  meas tran inn find current_nn at=$&t_end
+  meas tran targetp find target_p at=$&t_end
+  meas tran targetn find target_n at=$&t_end
+  echo "quiescent: k=$&level vcm=$&vcmv outp=$&outp outn=$&outn ipp=$&ipp inp=$&inp ipn=$&ipn inn=$&inn targetp=$&targetp targetn=$&targetn"
+  let level = level + 1
+end
+.endc
+.end

@@ -46,6 +46,73 @@ the real ringamp and bias generator, kit switches and the next-stage load.
 11. Open: the bias generator's power-down leakage is 0.88 uA at fast against its 0.3 uA share of
     the sleep budget. Its mirror devices keep their drain voltage in power-down.
 
+## Ringamp across corners and with layout wiring
+
+The items below come from the second round, which tried to make the ringamp hold at every corner
+and with the wiring of a drawn pair. Two scratch decks were used besides the project's benches.
+The closed-loop deck holds one side of the flip-around (kit switches, Cs, Cf, C_OS, CMFB injection
+capacitor, the next stage's 400 fF behind its switch, 600 fF of comparator input and 35 fF of wire)
+and drives its phases from ideal sources. It prints, for 12 held residues, the summing node at the
+end of phi2 and the output's peak-to-peak swing over the last 10 ns. The loop-gain deck holds one
+ringamp with the same capacitors, closes the loop for DC through a very large inductor and injects
+a test voltage at the output for the return ratio. Both are kept outside the project, and their
+ideal sources stand in only for the bench's phases and loop break.
+
+12. The drawn pair fails its own row. Two independent layouts of the first-cut ringamp, both DRC
+    clean and LVS matched, put 16 to 31 fF of wire on each of V1, CP and CN. The pair_step bench
+    (typ) went from 0.29 mV on the schematic to 31 mV and 112 mV extracted. Adding the same
+    capacitance to the schematic reproduced it: 5 fF on V1, CP and CN gave 1.6 mV and 10 fF gave
+    11 mV, and 20 fF on V1 alone gave 10 mV. The first-cut stages carry 2 to 9 uA at their quiescent
+    point, so their nodes cannot take any real wiring. The ringamp has to be designed for about
+    25 fF on each internal node, and the stage benches therefore still simulate the schematic pair.
+13. The DZD devices invert the loop at the quiescent point. The loop-gain deck at typ shows the
+    return ratio at 1 kHz at -174 degrees with the first-cut DZD branches (8 um switches) and at
+    -27 degrees without them, so the DZD positive feedback exceeds one there and the open-loop
+    transfer folds, as the 41 mV hysteresis of the old open-loop bench showed. Longer switches
+    (20, 40 and 80 um) reduce it only at fast. Removing the DZD devices or using 40 um switches
+    gave 2.69 mV and 2.43 mV on the stage bench at typ, against 2.31 mV with them, so the first
+    cut keeps its DZD branches until the ringamp is redesigned.
+14. Attempt 1 at the corners, the bias. VBN and VBP were taken from replica stacks (an AP device
+    on an output device, both at the ringamp's lengths, fed from the core) with 1.3 pF of
+    decoupling on every line. The output stage still idled at 2 to 17 nA instead of the 0.5 uA the
+    stacks aimed at, because the AP devices of the ringamp carry a stage-2 current that the stacks
+    do not copy. pair_step gave 2.9 mV at typ (0.29 mV before), 38.6 mV at slow and 12.4 mV at fast.
+    The decoupling alone, with the first-cut stacks scaled up four times so that start-up stays
+    within 130 to 160 ns, gave 2.75 mV on pair_step and 3.18 mV on the stage bench at typ (2.31 mV
+    without it). The first cut settles at typ partly because its 20 fF bias lines move with the
+    ringing, so neither change was kept. Over any VBN and VBP, from a dead zone of zero to the AP
+    devices nearly off, the closed-loop deck at slow kept a limit cycle of 130 to 190 mV.
+15. Attempt 2 at the corners, the first-cut core resized. Stage 2 and 3 two to three times wider
+    rang at typ with 210 to 240 mV. Stage 1 and 2 current-starved by heads that limit at their
+    quiescent point (8 and 4 times the core current) rang at every corner, because a stage whose
+    head and tail are both current sources has no conductance at its output and so a very low
+    pole. A stage-1 load of rsil (10 kohm to VCM) and a current-limited stage 2 gave 50 to 60 mV of
+    static error, since a starved stage has no small-signal gain at balance.
+16. Attempt 3 at the corners, a new core sized for 25 fF on V1, CP, CN and IN. Stage 1 got a
+    shorted-inverter load (0.5 and 0.25 um at 0.35 um) that sets its gain near 7 and moves its
+    pole above 300 MHz. Stage 2 got eight times the width at 0.13 um, the AP devices 2.4 and 4.8 um.
+    The DZD branches were left out. With VBN and VBP from ideal sources the closed-loop deck gave at
+    typ (VBN 1.0 V, VBP 0.15 V) 0.6 mV of spread on the summing node over 12 residues and 0.4 mV
+    of output activity at the end, and the loop-gain deck 50 MHz of crossover with 65 degrees of
+    margin. At fast the best point needed wider AP devices (4.8 and 9.6 um, 0.5 mV and 1.2 mV). At
+    slow every point of a 60-case grid (stage-1 width 1 to 3 times, stage-2 width 4 to 32 times at
+    0.13, 0.25 and 0.35 um, loads from 0.15 to 3 um, output stage halved, VBN and VBP over their
+    range) kept a limit cycle of 21 to 350 mV. The waveforms show its cause: at ss, 1.08 V, -40 C
+    the output slews at about 55 mV/ns while V1 needs 2 to 3 ns to turn round, because the PMOS
+    input carries 1.6 uA per um at mid-rail, so each overshoot of about 0.1 V ends outside the
+    dead zone. A bias built from a stage-1 replica in auto-zero and a stage-2 replica feeding the
+    stacks gave a crossover of 13 to 36 MHz with 57 to 91 degrees of margin at the three corners,
+    but the transient still rang at typ (13 mV) and slow (190 mV). A replica ringamp in unity
+    feedback, as the plan's regulation loop needs, oscillated with 50 to 120 mV on a 3 pF output
+    capacitor and relaxed from rail to rail with 1.35 pF on its stage-1 output.
+17. Open: the rows that need the ringamp at slow and fast (function, settling, ringamp_stability,
+    cm_loop and wakeup at slow, settling at fast, residue_nonlinearity and its mismatch row, and the
+    drawn pair's pair_settling) stay pending with the first-cut figures. The three attempts above
+    show that the ringamp needs a new core rather than another bias: internal stages fast enough
+    at slow with 25 fF of wiring, which the inverter stages at mid-rail do not give within the
+    power row, and a replica loop that settles. The first cut is kept because it is the only one
+    that meets the typical rows it met before.
+
 ## Comparator, clock generator and DAC logic
 
 1. The threshold step arrived after the strobe at typical. The inverter driving the tracking PMOS
