@@ -65,7 +65,7 @@ readout: all
 
 # block benches at the crossed corners
 crossed: all
-	@status=0; for bench in comparator bootstrap clock_gen; do \
+	@status=0; for bench in comparator bootstrap clock_gen pair_step startup; do \
 		signoff sim signoff/crossed/crossed.toml $$bench \
 			--corner sf_low,sf_high,fs_low,fs_high,slow_hot_low,slow_hot_high,fast_cold_low,fast_cold_high \
 			--out build/signoff/crossed.$$bench || status=1; \

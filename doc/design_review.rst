@@ -24,9 +24,9 @@ and its item stands in ``signoff/pending``.
        sample the SNDR is 58.0 dB, with no margin.
      - Ringamp open-loop gain of at least 66 dB over VCM +/- 0.4 V at every corner, reached
        with the DZD devices.
-     - ``make ringamp-ol`` (benches/ringamp_ol.sp) at typical shows the DZD loop folding the
-       open-loop DC transfer (41 mV of input hysteresis), so it gives no gain figure. A
-       closed-loop gain bench and the spectrum row are not built yet.
+     - ``make ringamp-transfer`` (closed-loop static transfer over 17 levels) replaces the
+       open-loop bench, which folded. On the first cut it finds 16 sign changes of the slope at
+       typ, so the gain target is not met (design notes 13 and 19). The spectrum row is not built.
    * - DR-2 fit definition
      - serious
      - Fitting (D Vref + r)/2 against vin lets a flat gain error of 0.22% alone reach 0.57 mV.
@@ -221,7 +221,9 @@ fix yet, the row says so and the rows it covers stand in ``signoff/pending``.
      - minor
      - Outputs read at PHI2E's midpoint carry the kick, and the plates read later carry part of it.
      - Benches read the next stage's plates 0.15 ns after PHI2E's midpoint. With the kick gone the
-       outputs just before the edge and the held residue agree.
+       outputs just before the edge and the held residue agree within 0.088 mV at typ and
+       0.035 mV at fast. At slow they differ by 4.07 mV, because the outputs themselves move with
+       the ringamps' limit cycle.
      - every whole-stage bench; ``make readout``.
    * - R4-5 replica regulated in a state the ringamps never reach
      - serious
@@ -248,4 +250,71 @@ fix yet, the row says so and the rows it covers stand in ``signoff/pending``.
      - The rows' transients add up to about 800 whole-stage clocks, 27 minutes on 8 cores before
        extraction, DRC, LVS and the flow.
      - Each bench's time is recorded from the CI log in the README.
+     - the CI log of each landing.
+
+Review of the changes
+---------------------
+
+The changes in doc/plan_changes.md (above all the comparators that sample on PHI1 and the later
+PHI2D) were reviewed by reading, against the specification and the plan alone, and gave R5-1 to
+R5-7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 30 30 22
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R5-1 capacitor step after the fit
+     - serious
+     - The fit r = G (vin - D Vref/2) + O correlates with D, so a 2 sigma step of 0.124 % leaves
+       0.34 to 0.36 mV after the fit, not the 0.25 mV budgeted, and the nonlinearity budget
+       reaches 0.79 to 0.81 mV of the 0.8 mV.
+     - The line is budgeted at 0.36 mV and the ringamp's gain-variation line at 0.19 mV, about
+       4 dB more open-loop gain at the ends of the swing. Not carried yet, since the ringamp is
+       not redesigned.
+     - residue_nonlinearity_mismatch row (pending); a model unit test with a planted step (model
+       not built yet).
+   * - R5-2 comparator load on the outputs
+     - minor
+     - 164 to 200 fF a comparator puts 1114 fF on each output instead of 1014 fF and leaves
+       20.4 ns at slow, so a loop that just met 0.2 mV leaves 0.52 mV and the SNDR budget falls
+       to 58.7 dB.
+     - None now. A network of half the size needs 37.5 fF units, below the kit's smallest
+       cap_cmim of 73.5 fF.
+     - settling row at slow; ``make ringamp-loop``.
+   * - R5-3 comparator skew
+     - minor
+     - At 9.7 MHz and -0.5 dBFS the input crosses the thresholds at 44 mV/ns, so the 0.71 ns from
+       PHI1E to PHI1 at slow costs 31.5 mV against the 25 mV line, and the comparator total is
+       96.5 of the 100 mV redundancy before the tracking lag.
+     - Budget with the measured skew. A full-scale 9.7 MHz sine bench for the comparators at slow
+       is not built yet.
+     - function row; the spectrum row with the measured delay (model not built yet).
+   * - R5-4 threshold polarity
+     - minor
+     - Pulling the bottom plates to VSS inverts the input at the gates, so a step on the gate
+       that samples INP would trip at -Vref/4.
+     - The step is on GP, whose plates sample INN, and plan_changes.md now says so.
+     - ``make comparator`` (thresholds +200.7 and -197.6 mV at typ, no DAC error at any corner).
+   * - R5-5 auto-zero noise referred to the input
+     - minor
+     - An error v on C_OS appears at the output as v/beta, 1.25 v at the input, so the 0.14 mV
+       line is 0.175 mV and the noise line 0.22 mV.
+     - The model must apply the factor. Not built yet.
+     - spectrum row (pending).
+   * - R5-6 RUN overlapping PHI1
+     - minor
+     - If PHI2D were a plain delay it would fall 0.43 to 0.56 ns after PHI2, while PHI1 may rise
+       0.5 ns after PHI2 falls.
+     - PHI2D is the AND of PHI2 and its delayed copy, so it falls with PHI2. No change.
+     - ``make crossed`` (clock_gen gaps at every crossed corner).
+   * - R5-7 CI time
+     - minor
+     - 800 whole-stage clocks at 17.2 s take 28.7 minutes on 8 cores before extraction, DRC, LVS
+       and the flow.
+     - Each bench's time from the CI log is in the README.
      - the CI log of each landing.

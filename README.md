@@ -14,9 +14,10 @@ stage.
                           └─ Cf ─┤ SUM_P ─C_OS─[ringamp]─┘
  VREFP / VCM / VREFN ─[DAC: PMOS, boosted vcm_switch, NMOS]─ Cs   (amplify phase)
  VINN ─ (mirror image) ─────────────────────────── [ringamp] ─ VOUTN
- VINP,VINN ─[strongarm +Vref/4]─┐  [strongarm -Vref/4]─┐
+ VINP,VINN ─[strongarm +Vref/4]─┐  [strongarm -Vref/4]─┐   (both sample on PHI1)
                                 └──── dac_logic ───────┴─▶ DH, DL, DAC drives
  [sc_cmfb]       senses VOUTP/VOUTN, injects a common correction into SUM_P and SUM_N
+ [ringamp_pair]  both ringamps as one drawn, common-centroid cell (layout/ringamp_pair.py)
  [ringamp_bias]  VBN, VBP, VB1N, VB1P ─▶ both ringamps      [clock_gen]  CLK ─▶ phases
  [wake_sequencer] SLEEP, CLK, RST_N ─▶ BIAS_EN, AMP_EN, CM_PRESET, READY
 ```
@@ -38,53 +39,106 @@ stage.
 
 ## Results
 
-All figures are from schematic simulations in ngspice (no layout is drawn yet). The row figures
-come from `make test` (its `signoff run signoff/stage.toml`) on a clean clone of this revision
-with an empty HOME, which ended SIGNOFF OPEN. A figure that misses its limit is listed in signoff/pending with its reason.
+The ringamp pair is drawn (layout/ringamp_pair.py), DRC clean and LVS matched, and simulated
+extracted in its own configuration. Every other figure comes from schematic simulations in
+ngspice, because the stage benches still simulate the schematic pair (see below). The row figures
+come from `signoff run signoff/stage.toml` and `signoff run signoff/ringamp_pair.toml` on a clone
+of this revision. Both ended SIGNOFF OPEN: every failure is listed in signoff/pending with its
+reason.
 
 | row | limit | typ | slow | fast | status |
 |---|---|---|---|---|---|
-| function_typ: reconstruction error (stage bench) | 1.6 mV | 2.31 | | | missed |
-| function: the same at every corner | 1.6 mV | 2.31 | 40.9 | 3.32 | missed |
-| residue_nonlinearity (linearity bench; the row is held on extracted ringamps) | 0.8 mV | 2.15 | 47.1 | 5.05 | missed, layout not drawn |
-| residue_nonlinearity_mismatch, 8 samples | 0.8 mV | | 43.3 to 47.3 | | missed, layout not drawn |
-| settling (settling bench) | 1 mV | 0.12 | 25.2 | 12.5 | missed at slow and fast |
+| function_typ: reconstruction error (stage bench) | 1.6 mV | 1.57 | | | met |
+| function: the same at every corner | 1.6 mV | 1.57 | 25.5 | 2.34 | missed at slow and fast |
+| residue_nonlinearity (linearity bench, held on extracted ringamps; schematic figures) | 0.8 mV | 1.70 | 45.6 | 0.90 | missed |
+| residue_nonlinearity_mismatch, 8 samples at slow (schematic) | 0.8 mV | | 35.6 to 45.3 | | missed |
+| settling (settling bench) | 1 mV | 0.17 | 81.0 | 2.31 | missed at slow and fast |
 | supply_power (power bench) | 1.2 mW | 0.34 | | | met |
-| powerdown_current (powerdown bench) | 5 uA | | | 2.0 | met |
-| wakeup (wakeup bench, input common mode 50 mV high) | 16 clocks | 7 | no value | 7 | missed at slow, where the stage does not settle |
-| ringamp_stability (stability bench) | 0.1 mV | 0.13 | 110.7 | 0.85 | missed |
-| cm_loop (cmfb bench) | 10 mV | 6.0 | 31.9 | 6.6 | missed at slow |
-| bias_startup (startup bench) | 200 ns | 66 | 74 | 58 | met |
+| powerdown_current (powerdown bench) | 5 uA | | | 2.12 | met |
+| wakeup (wakeup bench, input common mode 50 mV high) | 16 clocks | 11 | no value | 7 | missed at slow, where the stage does not settle |
+| ringamp_stability (stability bench) | 0.1 mV | 0.020 | 93.0 | 0.91 | missed at slow and fast |
+| cm_loop (cmfb bench) | 10 mV | 9.47 | 30.2 | 10.55 | missed at slow and fast |
+| bias_startup (startup bench) | 200 ns | 64 | 75 | 58 | met |
+| pair_settling (pair_step bench, extracted pair alone) | 1 mV | 325.5 | 239.3 | 14.0 | missed |
 | sndr, sfdr, model_agreement | | | | | model not built |
 | logic_bench, logic_reset, flow rows | | | | | not built |
 
-Block figures, schematic, from `signoff sim signoff/stage.toml BENCH --corner CORNER` on this
-revision (the make targets run the same benches):
+The comparators now sample on PHI1, after the summing-node switch has opened, so the next
+stage's comparators no longer kick the residue while it is being held. That brought the typical
+reconstruction error from 2.31 mV to 1.57 mV. The ringamps are still the first cut: they stop at
+scattered places inside their dead zone, they have a limit cycle at slow, and they cannot take the
+wiring of a drawn pair (25 to 31 fF on each internal node, which turns the pair's 0.29 mV
+schematic settling into 14 to 325 mV). Three attempts at a ringamp that holds at every corner, a
+regulated bias, a resized first cut and a new core sized for the wiring, are recorded in
+doc/design_notes.md with their figures. None holds at slow, so the first cut is kept and the rows
+that need it stand in signoff/pending. The cm_loop figure at fast went from 6.6 mV in the first
+cut to 10.55 mV here: it moved with the later PHI2D and the CMFB amplifier, and every variant that
+brought it back made the typical wake-up check fail (design note 18 of the ringamp).
+
+Block figures, schematic unless marked, from `signoff sim` on this revision (the make targets run
+the same benches):
 
 | figure | typ | slow | fast | bench |
 |---|---|---|---|---|
-| comparator decision time, +/-1 mV overdrive (DR-4) | 0.68 ns | 1.55 ns | 0.52 ns | comparator |
-| comparator thresholds | +/-198.5 mV | +/-208.0 mV | +/-192.3 mV | comparator |
-| ringamp open-loop transfer (DR-1) | folded, 41 mV input hysteresis | | | ringamp_ol |
+| comparator decision after STROBE, +/-1 mV overdrive (DR-4) | 1.24 ns | 2.25 ns | 0.88 ns | comparator |
+| margin from the slowest decision to PHI2D | 0.54 ns | 0.40 ns | 0.46 ns | comparator |
+| comparator thresholds | +200.7 / -197.6 mV | +200.5 / -192.3 mV | +201.1 / -197.8 mV | comparator |
+| comparator input load | 183 fF | 186 fF | 170 fF | comparator |
+| comparator kick on a 400 fF node through 50 ohm, at PHI1 | 7.8 mV | 4.0 mV | 12.8 mV | comparator |
+| held residue against the outputs just before PHI2E (R4-4) | 0.088 mV | 4.07 mV (limit cycle) | 0.035 mV | readout |
+| next stage's common-mode kick on the outputs at PHI2E | 35.1 mV | 51.2 mV | 42.9 mV | readout |
+| ringamp loop gain at the settled point, first cut | non-inverting (48 dB at -180 deg) | non-inverting (50 dB at -180 deg) | 0.76 MHz, 91 deg | ringamp_loop |
+| ringamp closed-loop transfer, first cut, 17 levels | 16 slope sign changes, 10.7 mV from a line | over 30 min, no value | | ringamp_transfer |
+| output-stage quiescent current, first cut, 9 levels | 7 to 17 nA | | | ringamp_quiescent |
 | sampling switch Ron, both devices | 15.6 ohm | 21.3 ohm | 14.1 ohm | bootstrap |
 | largest voltage across a boost-circuit device | 1.31 V | 1.20 V | 1.42 V | bootstrap |
+| ringamp pair layout: area, wiring (extracted) | 4831 um2, 465 fF | | | signoff run signoff/ringamp_pair.toml |
 | time of one whole-stage clock (DR-11) | 15.8 s (395 s for 25 clocks) | | | stage, 25 clocks, one ngspice thread, wall clock (`make cputime`) |
 
-The stage misses its typical reconstruction error, and the ringamps have a limit cycle at slow.
-doc/design_notes.md gives the causes found so far. The planted bias start-up fault is caught: with
-it the start-up row reads 2000 ns.
+The ringamp figures marked first cut were taken with the VBP stack's upper diode at 8 um, before
+it went to 12 um; they are the reference for a new core. The loop-gain bench fails where the
+ringamp's return ratio is non-inverting at low frequency, which is the folded transfer of the DZD
+loop.
 
-The open-loop DC transfer of the ringamp folds, because the DZD loop holds the output at a rail
-once it is there, so its open-loop gain over VCM +/- 0.4 V has no value. The gain has to be taken
-in closed loop, which is a pending item.
+At the crossed corners (sf and fs at 1.08 V, -40 C and 1.32 V, 85 C; ss hot and ff cold at both
+supply ends, with res and cap against the transistors) the comparator meets its budget everywhere
+(decision 0.82 to 2.02 ns with 0.39 to 0.68 ns to spare, thresholds within 7.8 mV of +/-200 mV),
+the clock gaps hold after two delay cells were lengthened, and the bootstrap circuits put 0.07 to
+0.10 V more than VDD across one device (the VCM switch up to 0.11 V), the item already open at the
+main corners. `make crossed` runs these, and pair_step and startup, at the eight crossed corners.
+
+The planted faults are caught: the bias start-up fault (the start-up row reads 2000 ns with it)
+and the layout fault, in which the gates of each common-centroid group follow A B A B while the
+halves sit A B B A (LVS finds 46 NMOS in the layout against 34 in the schematic).
+
+Run times of the row benches, one ngspice thread each, from the run folders of the same run on
+8 cores:
+
+| bench | runs | seconds a run |
+|---|---|---|
+| linearity | 3 corners and 8 samples at slow | 354 to 450 |
+| wakeup | 3 | 427 to 500 |
+| power | 1 | 388 |
+| stage | 3 | 291 to 342 |
+| cmfb | 3 | 208 to 250 |
+| settling | 3 | 123 to 187 |
+| stability | 3 | 109 to 217 |
+| powerdown | 1 | 110 |
+| startup | 3 | 11 to 13 |
+| pair_step, extracted | 3 | 395 for the three |
+
+The stage configuration's rows took 1201 s and its fault 17 s, and the pair's configuration about
+7 minutes with DRC, LVS and extraction, so `make test` takes about 30 minutes on 8 cores, at the
+30 minutes aimed at. The eleven linearity runs and the three wake-up runs set the length.
 
 ## Tools
 
 The sign-off needs `signoff`, the project's sign-off command. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list
-(signoff/pending). Besides it the build uses ngspice, Yosys with read_slang, the IHP SG13G2 kit
-under `$PDK_ROOT`, GNU make and Python 3 with pytest (Debian's python3-pytest, installed by the
-build when missing).
+(signoff/pending). Besides it the build uses ngspice, Yosys with read_slang, KLayout (the pair's
+layout script and picture), the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with
+pytest (Debian's python3-pytest, installed by the build when missing). signoff itself runs
+KLayout, Magic and netgen for the pair's DRC, LVS and extraction.
 
 ## Set-up and use
 
@@ -92,21 +146,23 @@ On a fresh machine, as root, with the kit under `$PDK_ROOT`:
 
 | command | what it does |
 |---|---|
-| `make signoff` | builds the sequencer netlist and runs `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make signoff` | builds the sequencer netlist and the pair's layout, runs `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make test` | the test command: builds, runs the unit tests (pytest), then the same sign-off |
 
-`make comparator`, `make ringamp-ol CORNER=slow` and `make cputime` run the block benches and the
-timing of one whole-stage clock, which are kept out of CI. On 8 cores `make test` takes about
-32 to 37 minutes, most of it in the eleven linearity runs.
+`make comparator`, `make readout CORNER=slow`, `make ringamp-transfer`, `make ringamp-loop`,
+`make ringamp-quiescent`, `make crossed` and `make cputime` run the block benches, the crossed
+corners and the timing of one whole-stage clock, which are kept out of CI. `make layout` writes
+the pair's GDS into build/gds and `make layout-png` redraws doc/ringamp_pair_layout.png.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one block a file as an ngspice subcircuit; stage_core and residue_stage are the top levels |
+| layout/ | the ringamp pair's layout script (klayout.db and the kit's PCells) and its picture script |
 | rtl/ | the wake-up sequencer in SystemVerilog |
 | scripts/ | synthesis of the sequencer to kit cells and the netlist writer |
-| benches/ | ngspice decks; benches/lib holds the next-stage load, the references and the tie-cell enables; benches/post the measurement script |
-| signoff/ | the locked limits, the sign-off configuration and the pending list |
+| benches/ | ngspice decks; benches/lib holds the next-stage load, the references and the tie-cell enables; benches/post the measurement scripts |
+| signoff/ | the locked limits, the stage's and the pair's sign-off configurations and the pending list; signoff/crossed the crossed-corner configuration, kept out of CI |
 | tests/ | unit tests of the scripts; tests/faults the planted faults |
-| doc/ | design notes, the design review and the changes to the plan |
+| doc/ | design notes, the design review, the changes to the plan and the pair's layout picture |

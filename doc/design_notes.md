@@ -14,8 +14,8 @@ the real ringamp and bias generator, kit switches and the next-stage load.
    debug run at typical the N-side output stuck at 0.35 V while its summing node sat 60 mV below
    VREFN. The positive DZD loop sourced more current than stage 2 could override. The series
    switches are now 0.15/8 um, which caps the DZD current at a few uA. The open-loop DC transfer
-   still folds (41 mV of input hysteresis in benches/ringamp_ol.sp at typical), so the open-loop
-   gain is not defined there and the gain must be taken in closed loop.
+   still folded (41 mV of input hysteresis in the first open-loop bench at typical), so the
+   gain is taken in closed loop by benches/ringamp_transfer.sp.
 3. Cf lands on the output at PHI2, before the ringamp runs. A free output was pushed 0.25 V from
    VCM there, which started the DZD latch. The output is now held at VCM until EN.
 4. The ringamp was enabled at PHI2D while the DAC connected a delay cell later, so for about 1 ns
@@ -112,6 +112,28 @@ ideal sources stand in only for the bench's phases and loop break.
     at slow with 25 fF of wiring, which the inverter stages at mid-rail do not give within the
     power row, and a replica loop that settles. The first cut is kept because it is the only one
     that meets the typical rows it met before.
+18. The comparator change below moved PHI2D 0.43 to 0.56 ns later, and the first cut's figures
+    at typ moved with it: settling 1.07 mV, cm_loop 10.5 mV. They also move with any small
+    change, because the ringamp stops at a different place in its dead zone. Five candidates were
+    run through the stage, settling, cmfb and wakeup benches at typ. In the one kept, the VBP
+    stack's upper diode went from 8 to 12 um (VBP 21 mV higher at typ, 5 mV at slow and 28 mV at
+    fast, a wider dead zone on the P side) and the CMFB amplifier from 2 um to 3 um channels (see
+    the CMFB note below). It met every typical row met before (function 1.57 mV, settling
+    0.17 mV, cm_loop 9.5 mV, wakeup 11 clocks). With 10 or 14 um of VBP diode, or 4 um CMFB
+    channels, the wake-up bench found the late residues up to 2.2 mV off the ideal transfer
+    (input-referred) and failed. Six more candidates followed: CMFB loads of 16/4, 18/4.5, 20/5
+    and 24/6 um, 3.5 um channels throughout, and the VBP diode at 11 um. Where measured they held
+    cm_loop at fast at 2.6 to 8.4 mV, but two failed the wake-up check, three lost the operating
+    point of a whole-stage deck at typ, and two missed the typical reconstruction error (1.71 and
+    1.88 mV). The margins are thin, and the choice says more about the first cut's spread than
+    about the design.
+19. The loop-gain bench (make ringamp-loop) confirms note 13 on the first cut with its 8 um VBP
+    diode. The return ratio is non-inverting at low frequency at typ and slow (48 and 50 dB at
+    -180 degrees), so the bench fails there, and at fast it crosses at 0.76 MHz with 91 degrees.
+    The closed-loop transfer bench (make ringamp-transfer) at typ finds 16 sign changes of the
+    slope over the 17 levels and 10.7 mV of deviation from a line, and the quiescent bench finds
+    the output stage idling at 7 to 17 nA at typ. These are the first cut's figures, kept as the
+    reference for a new core.
 
 ## Comparator, clock generator and DAC logic
 
@@ -128,6 +150,30 @@ ideal sources stand in only for the bench's phases and loop break.
 5. Open: each comparator input is about 300 fF, because the smallest cap_cmim (73.5 fF) sets the
    threshold network. The two comparators of the next stage add about 0.6 pF to each ringamp
    output behind their input switches.
+6. The next stage's comparators opened their input switches on the edge that samples the residue
+   and kicked the outputs by 75 to 100 mV. The comparators now sample on PHI1. The read-out bench
+   gives 0.088 mV at typ and 0.035 mV at fast between the outputs just before PHI2E and the held
+   residue (it was 0.7 to 1.7 mV at typ and up to 4.3 mV at fast). At slow it reads 4.1 mV, all
+   from the ringamp's limit cycle (the outputs move 10.8 mV in the 0.2 ns before the edge).
+7. A first bottom-plate network left the plates floating and the gates settled at 0.43 V at typ.
+   The plates are now driven.
+8. Returning plates and gates to VCM left the NMOS short about 0.4 V of drive at slow, and the
+   low threshold read -409 and then -271 mV. The gates are now held at VDD through a PMOS and the
+   plates return to VSS through an NMOS, both with full drive at every corner. This also removed
+   17 fC of injection from long-channel gate switches.
+9. The tail's turn-on pulls both gates down by about 50 mV. With C2 switched on one side and tied
+   to VCM on the other, the gates parted while the latch decided and thresholds were 5 to 10 mV
+   off. C2 on the other gate now goes through copies of the step switches. The comparator bench
+   finds thresholds by a search on the decisions, because the gate difference at the strobe
+   misreads them.
+10. With sampling on PHI1 the decisions at slow with 1 mV came about 0.15 ns after PHI2D. The
+    PHI2D delay cell is now a dlygate4sd3, which leaves 0.40 to 0.54 ns of margin.
+11. At fast_cold_high the gaps PHI2E to PHI2, PHI1 to PHI2 and PHI2 to PHI1 were 0.299, 0.499 and
+    0.487 ns against 0.3 and 0.5 ns. The last was short in the first cut too. P2EDLY and P1DLY are
+    now dlygate4sd3 and a dlygate4sd1 follows the P2GONE delay.
+12. Open: each comparator input is 164 to 200 fF against the plan's 150 fF, because the input
+    switch's channel adds about as much as C1's plates. The low threshold at slow is -192.3 mV,
+    inside the 10 mV budget with 2.3 mV to spare.
 
 ## Sampling switch, VCM switch and CMFB
 
@@ -147,6 +193,13 @@ ideal sources stand in only for the bench's phases and loop break.
 7. Open: for about 50 ps at PHI1 rising the boost capacitor's bottom plate dips to about -0.1 V,
    and device stress reaches VDD + 0.11 V at typical and VDD + 0.10 V at fast (bootstrap bench,
    sampling and VCM switches).
+8. With the comparators sampling on PHI1 the common-mode residue after a +50 mV input step rose to
+   10.4 to 10.5 mV at typ and fast, from the 5-transistor amplifier's finite gain (the
+   correction of about 0.27 V over a gain near 30). Its channels are now 3 um (6/3 um inputs,
+   12/3 um loads), which gives 9.5 mV at typ but still 10.55 mV at fast. Longer loads (16/4,
+   18/4.5 and 24/6 um) or 4 um throughout brought both to 2.1 to 6.5 mV, and each of them failed
+   the wake-up bench at typ, lost an operating point or lost the typical reconstruction error
+   (note 18 of the ringamp), so cm_loop at fast is open.
 
 ## Benches and simulation
 
@@ -169,3 +222,38 @@ ideal sources stand in only for the bench's phases and loop break.
 7. At fast one linearity input measured 9.6 mV from a threshold, because the pin voltage sits a
    few millivolts off the source level. The 33 levels now run from -0.74 V to 0.74 V in steps of
    46.25 mV, at least 15 mV from the thresholds.
+8. The read-out was first taken at PHI2E's midpoint. Benches read the next stage's plates 0.15 ns
+   after it, and the read-out bench compares them with the outputs as PHI2E starts to fall (95 %
+   of VDD).
+9. In ngspice, `$name.gp` reads as one variable name, and vectors made with `let` vanish at each
+   new `tran`, so the comparator bench's threshold search keeps its bounds in shell variables.
+10. The closed-loop transfer needs reltol 1e-5 to see 22 uV on the summing node, and no operating
+    point converged at slow with it. The transfer and quiescent benches start from zero with a
+    20 ns supply ramp and four warm-up clocks, which gives the same figures at typ. At slow the
+    ringamp's limit cycle makes the transfer run longer than 30 minutes, so its entry allows 60.
+11. A failed .meas keeps its old value. The ringamp benches start every measured value at a
+    sentinel, which the post script rejects.
+12. The next-stage subcircuit has no DC level on its bootstrapped gate, so the loop-gain bench
+    copies the next stage's input network and the comparators' tracking inputs with their
+    switches held on. Those copies must follow later edits to strongarm.spice.
+13. Some netlists of the whole stage lose their operating point at typ ("timestep too small",
+    NaN on the thermal node of the references' rsil), for example with the VBP diode at 11 um or
+    with a CMFB load of 20/5 um. The committed netlist converges in every deck at every corner.
+14. The drawn pair's configuration first ran without rshunt, and pair_step lost its operating
+    point at slow on the next stage's floating comparator gates, as the stage benches did before.
+    It now sets rshunt = 1e12 as the stage does.
+
+## Layout of the ringamp pair
+
+1. The first LVS run found no ringamp subcircuit in the pair's schematic. circuits/ringamp_pair.spice
+   now includes circuits/ringamp.spice.
+2. Two KLayout runs that wrote the kit's compiled PCell code at once broke the library load
+   (FileNotFoundError in the kit's Python). The Makefile points PYTHONPYCACHEPREFIX into build/.
+3. A nine-row trial netlist failed the latch-up rules LU.a and LU.b, with devices more than 20 um
+   from a tie. A tie strip now runs between rows of the same kind.
+4. Devices of 0.15 um cannot be halved (XDZN, XDZNSW, XDZP, XDZPSW), so they sit A B instead of
+   A B B A.
+5. Open: the extracted pair misses its own row by far (see the ringamp notes 12 and 17). A second
+   placement, with an annealed order and mirrored PMOS block, reached 3220 um2 and 448 fF with
+   16 to 24 fF on V1, CP and CN, against 4831 um2 and 465 fF with 24 to 31 fF for the committed
+   script, and pair_step still gave 112 mV at typ. The shorter script was kept.

@@ -27,18 +27,23 @@ transfer by more than the function row's error.
 
 ## Comparator threshold network
 
-Each comparator input has its own sampled network. While PHI1E is high, each gate node tracks its
-input through a long-channel CMOS switch, with a split capacitor (188 fF and 73.5 fF cap_cmim)
-whose bottom plates sit at VCM. PHI1E falling opens the input switches, which is the comparator's
-sampling edge, and three inverter delays later the small capacitor's bottom plate moves from VCM
-to VREFN on the positive gate and to VREFP on the negative gate. This steps the gates apart by
-Vref/4. The network holds this state until PHI1E rises again at the start of the next phi1, long
-after PHI2D has latched the decision. The -Vref/4 comparator is the same cell with VREFP and
-VREFN swapped. STROBE rises 0.16 to 0.41 ns (fast to slow) after PHI1E falls and stays high until
-CLK rises. Inside the comparator the latch is released only once a local inverter chain shows that
-the threshold step has been applied, because at fast STROBE would otherwise arrive before the step.
-The split capacitor makes each comparator input about 300 fF, so the two comparators of the next
-stage add about 0.6 pF to each ringamp output, behind their long-channel input switches.
+Each comparator samples its input on the bottom plates of its own capacitors, C1 of 147 fF a side
+(two 7 um cap_cmim units). While PHI1 is high the gate nodes are held at VDD and the bottom plates
+track the inputs through an NMOS of 0.3 um and a short PMOS. PHI1 falling opens the gate switches,
+which fixes the charge, then the input switches open, the bottom plates are pulled to VSS, and a
+single unit C2 steps from VCM to VREFN on GP. Pulling the plates to VSS inverts the input at the
+gates, so GP is the gate whose plates sample INN, and GP - GN rises with INP - INN. That leaves a
+threshold of (VCM - VREFN) C2/C1 = Vref/4, set by a capacitor ratio alone, and the strobe is
+released only once the step is in. The -Vref/4 comparator is the same cell with VREFP and VREFN
+swapped. C2 on the negative gate is held at VREFN through copies of the step switches, so both
+gates see the same impedance when the tail turns on.
+
+The comparators therefore sample on PHI1, 0.32 to 0.71 ns after PHI1E has fixed the residue on the
+summing nodes (clock_gen bench, fast to slow), and their switching charge lands on a node whose
+charge is already held. Each input is loaded by 164 to 200 fF, against the 150 fF the plan allows,
+because the input switch's channel adds about as much as C1's plates. PHI2D rises a dlygate4sd3
+after PHI2 and falls with it, 0.40 to 0.54 ns after the slowest decision with 1 mV of overdrive
+(comparator bench), so the ringamps run 0.43 to 0.56 ns later than in the first cut.
 
 The decisions are taken into two flip-flops of dac_logic at the rising edge of PHI2D. An
 undecided comparator leaves both outputs low, which gives DH = 0 and DL = 1, so D = 0. The DAC
