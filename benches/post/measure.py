@@ -86,18 +86,24 @@ def stage_error_mv(records, minimum=8):
     return max(abs(error - mean) for error in errors) * 1e3
 
 
-def inl_mv(records, minimum=32):
-    """Fit r = G (vin - D Vref/2) + O; worst deviation over G, input-referred."""
-    samples = conversions(records, minimum)
-    xs = [vin - d * vref / 2 for vin, res, d, vref in samples]
-    ys = [res for vin, res, d, vref in samples]
+def fit_line(xs, ys, what):
+    """Least-squares line through (xs, ys): the means and the slope."""
     count = len(xs)
     mean_x = sum(xs) / count
     mean_y = sum(ys) / count
     sxx = sum((x - mean_x) ** 2 for x in xs)
     if sxx <= 0:
-        raise RecordError("all inputs are equal")
-    gain = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sxx
+        raise RecordError(f"all {what} are equal")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sxx
+    return mean_x, mean_y, slope
+
+
+def inl_mv(records, minimum=32):
+    """Fit r = G (vin - D Vref/2) + O; worst deviation over G, input-referred."""
+    samples = conversions(records, minimum)
+    xs = [vin - d * vref / 2 for vin, res, d, vref in samples]
+    ys = [res for vin, res, d, vref in samples]
+    mean_x, mean_y, gain = fit_line(xs, ys, "inputs")
     if gain <= 0:
         raise RecordError(f"fitted gain {gain} is not positive")
     offset = mean_y - gain * mean_x

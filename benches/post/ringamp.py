@@ -6,7 +6,7 @@ import math
 import os
 import sys
 
-from measure import RecordError, need, read_records
+from measure import RecordError, fit_line, need, read_records
 
 VOLTAGE_RANGE = (-0.5, 3.0)
 DEAD_SPAN = 0.2
@@ -86,13 +86,7 @@ def sign_changes(sides):
 
 def line_error_mv(xs, ys):
     """Worst deviation of ys from their least-squares line over xs, in mV."""
-    count = len(xs)
-    mean_x = sum(xs) / count
-    mean_y = sum(ys) / count
-    sxx = sum((x - mean_x) ** 2 for x in xs)
-    if sxx <= 0:
-        raise RecordError("all outputs are equal")
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sxx
+    mean_x, mean_y, slope = fit_line(xs, ys, "outputs")
     return max(abs(y - mean_y - slope * (x - mean_x)) for x, y in zip(xs, ys)) * 1e3
 
 
