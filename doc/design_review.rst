@@ -236,8 +236,9 @@ fix yet, the row says so and the rows it covers stand in ``signoff/pending``.
      - serious
      - Settling adds with sign to the gain error, so a ringamp that just meets the 1 mV row leaves
        57.1 dB.
-     - The settling bench keeps the 1 mV row. The 0.2 mV target for +/-0.8 V residues is checked
-       in ``make ringamp-transfer`` and in the pair_step bench, not met by the first cut.
+     - The settling bench keeps the 1 mV row and does not print +/-0.8 V residues yet. The pair
+       alone is run with 0.8 V steps by ``signoff sim signoff/stage.toml pair_step --at
+       step=0.8``, which gives 1.77 mV at typ on the first cut against the 0.2 mV target.
      - settling row; spectrum row (not built yet).
    * - R4-7 pole ratio falls cold
      - serious

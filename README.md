@@ -42,9 +42,9 @@ stage.
 The ringamp pair is drawn (layout/ringamp_pair.py), DRC clean and LVS matched, and simulated
 extracted in its own configuration. Every other figure comes from schematic simulations in
 ngspice, because the stage benches still simulate the schematic pair (see below). The row figures
-come from `signoff run signoff/stage.toml` and `signoff run signoff/ringamp_pair.toml` on a clone
-of this revision. Both ended SIGNOFF OPEN: every failure is listed in signoff/pending with its
-reason.
+come from `make test` (its `signoff run` on signoff/ringamp_pair.toml and signoff/stage.toml) on
+a clean clone of this revision with an empty HOME. Both ended SIGNOFF OPEN: every failure is
+listed in signoff/pending with its reason.
 
 | row | limit | typ | slow | fast | status |
 |---|---|---|---|---|---|
@@ -73,7 +73,7 @@ regulated bias, a resized first cut and a new core sized for the wiring, are rec
 doc/design_notes.md with their figures. None holds at slow, so the first cut is kept and the rows
 that need it stand in signoff/pending. The cm_loop figure at fast went from 6.6 mV in the first
 cut to 10.55 mV here: it moved with the later PHI2D and the CMFB amplifier, and every variant that
-brought it back made the typical wake-up check fail (design note 18 of the ringamp).
+brought it back made the typical wake-up check fail (design note 19 of the ringamp).
 
 Block figures, schematic unless marked, from `signoff sim` on this revision (the make targets run
 the same benches):
@@ -95,8 +95,9 @@ the same benches):
 | ringamp pair layout: area, wiring (extracted) | 4831 um2, 465 fF | | | signoff run signoff/ringamp_pair.toml |
 | time of one whole-stage clock (DR-11) | 15.8 s (395 s for 25 clocks) | | | stage, 25 clocks, one ngspice thread, wall clock (`make cputime`) |
 
-The ringamp figures marked first cut were taken with the VBP stack's upper diode at 8 um, before
-it went to 12 um; they are the reference for a new core. The loop-gain bench fails where the
+The loop-gain and transfer figures marked first cut were taken with the VBP stack's upper diode
+at 8 um, before it went to 12 um, and the quiescent currents with the committed 12 um. They are
+the reference for a new core. The loop-gain bench fails where the
 ringamp's return ratio is non-inverting at low frequency, which is the folded transfer of the DZD
 loop.
 
@@ -105,14 +106,18 @@ supply ends, with res and cap against the transistors) the comparator meets its 
 (decision 0.82 to 2.02 ns with 0.39 to 0.68 ns to spare, thresholds within 7.8 mV of +/-200 mV),
 the clock gaps hold after two delay cells were lengthened, and the bootstrap circuits put 0.07 to
 0.10 V more than VDD across one device (the VCM switch up to 0.11 V), the item already open at the
-main corners. `make crossed` runs these, and pair_step and startup, at the eight crossed corners.
+main corners. The bias generator starts within 51 to 76 ns everywhere. The ringamp pair alone
+(pair_step, schematic, 0.4 V steps) meets its 1 mV only at fs, 1.32 V, 85 C (0.28 mV). It gives
+1.5 and 3.2 mV at ff cold and sf at 1.32 V, and 20 to 41 mV at every corner at 1.08 V, where the
+first cut's limit cycle is back, and at ss hot at 1.32 V it loses its operating point. `make
+crossed` runs these benches at the eight crossed corners.
 
 The planted faults are caught: the bias start-up fault (the start-up row reads 2000 ns with it)
 and the layout fault, in which the gates of each common-centroid group follow A B A B while the
 halves sit A B B A (LVS finds 46 NMOS in the layout against 34 in the schematic).
 
-Run times of the row benches, one ngspice thread each, from the run folders of the same run on
-8 cores:
+Run times of the row benches, one ngspice thread each, from the run folders of an identical run
+on a clone of this revision on 8 cores (its figures equal the clean clone's):
 
 | bench | runs | seconds a run |
 |---|---|---|
@@ -127,9 +132,10 @@ Run times of the row benches, one ngspice thread each, from the run folders of t
 | startup | 3 | 11 to 13 |
 | pair_step, extracted | 3 | 395 for the three |
 
-The stage configuration's rows took 1201 s and its fault 17 s, and the pair's configuration about
-7 minutes with DRC, LVS and extraction, so `make test` takes about 30 minutes on 8 cores, at the
-30 minutes aimed at. The eleven linearity runs and the three wake-up runs set the length.
+The stage configuration's rows took 1201 s and its fault 17 s in that run. On the clean clone
+`bash .ci/run` took 26 minutes on 8 cores (the stage's rows 1342 s, the pair's configuration with
+DRC, LVS and extraction about 4 minutes), within the 30 minutes aimed at. The eleven linearity runs
+and the three wake-up runs set the length.
 
 ## Tools
 

@@ -105,14 +105,18 @@ ideal sources stand in only for the bench's phases and loop break.
     but the transient still rang at typ (13 mV) and slow (190 mV). A replica ringamp in unity
     feedback, as the plan's regulation loop needs, oscillated with 50 to 120 mV on a 3 pF output
     capacitor and relaxed from rail to rail with 1.35 pF on its stage-1 output.
-17. Open: the rows that need the ringamp at slow and fast (function, settling, ringamp_stability,
+17. At the crossed corners the pair alone (pair_step, schematic) meets 1 mV only at fs, 1.32 V,
+    85 C (0.28 mV). It gives 1.5 mV at ff, 1.32 V, -40 C, 3.2 mV at sf, 1.32 V, 85 C, and 20 to
+    41 mV at every crossed corner at 1.08 V, and at ss, 1.32 V, 85 C it loses its operating point.
+    The start-up of the bias holds everywhere (51 to 76 ns).
+18. Open: the rows that need the ringamp at slow and fast (function, settling, ringamp_stability,
     cm_loop and wakeup at slow, settling at fast, residue_nonlinearity and its mismatch row, and the
     drawn pair's pair_settling) stay pending with the first-cut figures. The three attempts above
     show that the ringamp needs a new core rather than another bias: internal stages fast enough
     at slow with 25 fF of wiring, which the inverter stages at mid-rail do not give within the
     power row, and a replica loop that settles. The first cut is kept because it is the only one
     that meets the typical rows it met before.
-18. The comparator change below moved PHI2D 0.43 to 0.56 ns later, and the first cut's figures
+19. The comparator change below moved PHI2D 0.43 to 0.56 ns later, and the first cut's figures
     at typ moved with it: settling 1.07 mV, cm_loop 10.5 mV. They also move with any small
     change, because the ringamp stops at a different place in its dead zone. Five candidates were
     run through the stage, settling, cmfb and wakeup benches at typ. In the one kept, the VBP
@@ -127,13 +131,13 @@ ideal sources stand in only for the bench's phases and loop break.
     point of a whole-stage deck at typ, and two missed the typical reconstruction error (1.71 and
     1.88 mV). The margins are thin, and the choice says more about the first cut's spread than
     about the design.
-19. The loop-gain bench (make ringamp-loop) confirms note 13 on the first cut with its 8 um VBP
+20. The loop-gain bench (make ringamp-loop) confirms note 13 on the first cut with its 8 um VBP
     diode. The return ratio is non-inverting at low frequency at typ and slow (48 and 50 dB at
     -180 degrees), so the bench fails there, and at fast it crosses at 0.76 MHz with 91 degrees.
     The closed-loop transfer bench (make ringamp-transfer) at typ finds 16 sign changes of the
-    slope over the 17 levels and 10.7 mV of deviation from a line, and the quiescent bench finds
-    the output stage idling at 7 to 17 nA at typ. These are the first cut's figures, kept as the
-    reference for a new core.
+    slope over the 17 levels and 10.7 mV of deviation from a line. The quiescent bench, with the
+    12 um VBP diode, finds the output stage idling at 7 to 17 nA at typ. These are the first
+    cut's figures, kept as the reference for a new core.
 
 ## Comparator, clock generator and DAC logic
 
@@ -199,7 +203,7 @@ ideal sources stand in only for the bench's phases and loop break.
    12/3 um loads), which gives 9.5 mV at typ but still 10.55 mV at fast. Longer loads (16/4,
    18/4.5 and 24/6 um) or 4 um throughout brought both to 2.1 to 6.5 mV, and each of them failed
    the wake-up bench at typ, lost an operating point or lost the typical reconstruction error
-   (note 18 of the ringamp), so cm_loop at fast is open.
+   (note 19 of the ringamp), so cm_loop at fast is open.
 
 ## Benches and simulation
 
