@@ -221,8 +221,8 @@ fix yet, the row says so and the rows it covers stand in ``signoff/pending``.
      - minor
      - Outputs read at PHI2E's midpoint carry the kick, and the plates read later carry part of it.
      - Benches read the next stage's plates 0.15 ns after PHI2E's midpoint. With the kick gone the
-       outputs just before the edge and the held residue agree within 0.088 mV at typ and
-       0.035 mV at fast. At slow they differ by 4.07 mV, because the outputs themselves move with
+       outputs just before the edge and the held residue agree within 0.091 mV at typ and
+       0.035 mV at fast. At slow they differ by 6.9 mV, because the outputs themselves move with
        the ringamps' limit cycle.
      - every whole-stage bench; ``make readout``.
    * - R4-5 replica regulated in a state the ringamps never reach

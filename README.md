@@ -85,26 +85,25 @@ the same benches):
 | comparator thresholds | +200.7 / -197.6 mV | +200.5 / -192.3 mV | +201.1 / -197.8 mV | comparator |
 | comparator input load | 183 fF | 186 fF | 170 fF | comparator |
 | comparator kick on a 400 fF node through 50 ohm, at PHI1 | 7.8 mV | 4.0 mV | 12.8 mV | comparator |
-| held residue against the outputs just before PHI2E (R4-4) | 0.088 mV | 4.07 mV (limit cycle) | 0.035 mV | readout |
-| next stage's common-mode kick on the outputs at PHI2E | 35.1 mV | 51.2 mV | 42.9 mV | readout |
+| held residue against the outputs just before PHI2E (R4-4) | 0.091 mV | 6.89 mV (limit cycle) | 0.035 mV | readout |
+| next stage's common-mode kick on the outputs at PHI2E | 34.9 mV | 69.9 mV | 40.1 mV | readout |
 | ringamp loop gain at the settled point, first cut | non-inverting (48 dB at -180 deg) | non-inverting (50 dB at -180 deg) | 0.76 MHz, 91 deg | ringamp_loop |
 | ringamp closed-loop transfer, first cut, 17 levels | 16 slope sign changes, 10.7 mV from a line | over 30 min, no value | | ringamp_transfer |
 | output-stage quiescent current, first cut, 9 levels | 7 to 17 nA | | | ringamp_quiescent |
 | sampling switch Ron, both devices | 15.6 ohm | 21.3 ohm | 14.1 ohm | bootstrap |
 | largest voltage across a boost-circuit device | 1.31 V | 1.20 V | 1.42 V | bootstrap |
 | ringamp pair layout: area, wiring (extracted) | 4831 um2, 465 fF | | | signoff run signoff/ringamp_pair.toml |
-| time of one whole-stage clock (DR-11) | 15.8 s (395 s for 25 clocks) | | | stage, 25 clocks, one ngspice thread, wall clock (`make cputime`) |
+| time of one whole-stage clock (DR-11) | 12.3 s (307 s for 25 clocks) | 13.5 s | 11.5 s | stage bench in the clean-clone run, one ngspice thread, wall clock (`make cputime` runs it alone) |
 
 The loop-gain and transfer figures marked first cut were taken with the VBP stack's upper diode
 at 8 um, before it went to 12 um, and the quiescent currents with the committed 12 um. They are
-the reference for a new core. The loop-gain bench fails where the
-ringamp's return ratio is non-inverting at low frequency, which is the folded transfer of the DZD
-loop.
+the reference for a new core. The loop-gain bench fails where the ringamp's return ratio is
+non-inverting at low frequency, which is the folded transfer of the DZD loop.
 
 At the crossed corners (sf and fs at 1.08 V, -40 C and 1.32 V, 85 C; ss hot and ff cold at both
 supply ends, with res and cap against the transistors) the comparator meets its budget everywhere
 (decision 0.82 to 2.02 ns with 0.39 to 0.68 ns to spare, thresholds within 7.8 mV of +/-200 mV),
-the clock gaps hold after two delay cells were lengthened, and the bootstrap circuits put 0.07 to
+the clock gaps hold after three delay cells were lengthened and one added, and the bootstrap circuits put 0.07 to
 0.10 V more than VDD across one device (the VCM switch up to 0.11 V), the item already open at the
 main corners. The bias generator starts within 51 to 76 ns everywhere. The ringamp pair alone
 (pair_step, schematic, 0.4 V steps) meets its 1 mV only at fs, 1.32 V, 85 C (0.28 mV). It gives
@@ -112,30 +111,29 @@ main corners. The bias generator starts within 51 to 76 ns everywhere. The ringa
 first cut's limit cycle is back, and at ss hot at 1.32 V it loses its operating point. `make
 crossed` runs these benches at the eight crossed corners.
 
-The planted faults are caught: the bias start-up fault (the start-up row reads 2000 ns with it)
+The planted faults are caught in the clean-clone run: the bias start-up fault by the start-up row,
 and the layout fault, in which the gates of each common-centroid group follow A B A B while the
 halves sit A B B A (LVS finds 46 NMOS in the layout against 34 in the schematic).
 
-Run times of the row benches, one ngspice thread each, from the run folders of an identical run
-on a clone of this revision on 8 cores (its figures equal the clean clone's):
+Run times of the row benches in the clean-clone run, one ngspice thread each, from their run
+folders (eight runs at a time on 8 cores, alongside two block benches niced in the background):
 
 | bench | runs | seconds a run |
 |---|---|---|
-| linearity | 3 corners and 8 samples at slow | 354 to 450 |
-| wakeup | 3 | 427 to 500 |
-| power | 1 | 388 |
-| stage | 3 | 291 to 342 |
-| cmfb | 3 | 208 to 250 |
-| settling | 3 | 123 to 187 |
-| stability | 3 | 109 to 217 |
-| powerdown | 1 | 110 |
-| startup | 3 | 11 to 13 |
-| pair_step, extracted | 3 | 395 for the three |
+| linearity | 3 corners and 8 samples at slow | 377 to 481 |
+| wakeup | 3 | 484 to 592 |
+| power | 1 | 417 |
+| stage | 3 | 287 to 338 |
+| cmfb | 3 | 231 to 302 |
+| settling | 3 | 117 to 193 |
+| stability | 3 | 118 to 232 |
+| powerdown | 1 | 137 |
+| startup | 3 | 15 to 16 |
+| pair_step, extracted | 3 | 121 to 174 |
 
-The stage configuration's rows took 1201 s and its fault 17 s in that run. On the clean clone
-`bash .ci/run` took 26 minutes on 8 cores (the stage's rows 1342 s, the pair's configuration with
-DRC, LVS and extraction about 4 minutes), within the 30 minutes aimed at. The eleven linearity runs
-and the three wake-up runs set the length.
+`bash .ci/run` took 26 minutes: the stage's rows 1342 s and its fault 18 s, the pair's
+configuration with DRC, LVS, extraction and its fault about 4 minutes. That is within the 30
+minutes aimed at. The eleven linearity runs and the three wake-up runs set the length.
 
 ## Tools
 

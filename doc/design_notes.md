@@ -156,9 +156,9 @@ ideal sources stand in only for the bench's phases and loop break.
    output behind their input switches.
 6. The next stage's comparators opened their input switches on the edge that samples the residue
    and kicked the outputs by 75 to 100 mV. The comparators now sample on PHI1. The read-out bench
-   gives 0.088 mV at typ and 0.035 mV at fast between the outputs just before PHI2E and the held
-   residue (it was 0.7 to 1.7 mV at typ and up to 4.3 mV at fast). At slow it reads 4.1 mV, all
-   from the ringamp's limit cycle (the outputs move 10.8 mV in the 0.2 ns before the edge).
+   gives 0.091 mV at typ and 0.035 mV at fast between the outputs just before PHI2E and the held
+   residue (it was 0.7 to 1.7 mV at typ and up to 4.3 mV at fast). At slow it reads 6.9 mV, all
+   from the ringamp's limit cycle (the outputs move 18.6 mV in the 0.2 ns before the edge).
 7. A first bottom-plate network left the plates floating and the gates settled at 0.43 V at typ.
    The plates are now driven.
 8. Returning plates and gates to VCM left the NMOS short about 0.4 V of drive at slow, and the
