@@ -7,6 +7,7 @@ Ringamp pair: closed-loop flip-around steps of both signs against a ten times lo
 .include circuits/strongarm.spice
 .include benches/lib/next_stage.spice
 .include benches/lib/references.spice
+.include benches/lib/pair_flip_around.spice
 
 * differential residue of each step; D = +1 for the first half of the run, D = -1 after
 .param step=0.4
@@ -41,62 +42,18 @@ Vinn INN_SOURCE 0 pwl(0 {vcm-vin_side} 725n {vcm-vin_side} 726n {vcm+vin_side})
 Xinp INP_SOURCE VINP 0 rsil w=2u l=13u
 Xinn INN_SOURCE VINN 0 rsil w=2u l=13u
 
-* bias
-Xbias PD VBN VBP VB1N VB1P VDD 0 ringamp_bias
-Xpd PD VDD 0 sg13g2_tielo
-
-* flip-around network, P side, as in stage_core
-Xsample_p VINP CS_P CF_P PHI1 PHI1B VDD 0 bootstrap_switch
-Xcs_p SUM_P CS_P cap_cmim w=16.33u l=16.33u
-Xcf_p SUM_P CF_P cap_cmim w=16.33u l=16.33u
-Xreset_p SUM_P PHI1E VREFN 0 sg13_lv_nmos w=10u l=0.13u ng=2
-Xos_p SUM_P AMP_IN_P cap_cmim w=18.26u l=18.26u
-Xinj_p SUM_P VCM cap_cmim w=10u l=10u
-Xflip_pn CF_P PHI2 VOUTP 0 sg13_lv_nmos w=8u l=0.3u ng=2
-Xflip_pp CF_P PHI2B VOUTP VDD sg13_lv_pmos w=16u l=0.3u ng=4
-Xdac_pp CS_P REFP_P_B VREFP VDD sg13_lv_pmos w=8u l=0.13u ng=2
-Xdac_pn CS_P REFN_P VREFN 0 sg13_lv_nmos w=4u l=0.13u ng=1
-Xdac_pc VCM CS_P VCM_P VCM_P_B VDD 0 vcm_switch
-Xdac_pc_inv VCM_P_B VCM_P VDD 0 sg13g2_inv_1
-
-* N side
-Xsample_n VINN CS_N CF_N PHI1 PHI1B VDD 0 bootstrap_switch
-Xcs_n SUM_N CS_N cap_cmim w=16.33u l=16.33u
-Xcf_n SUM_N CF_N cap_cmim w=16.33u l=16.33u
-Xreset_n SUM_N PHI1E VREFN 0 sg13_lv_nmos w=10u l=0.13u ng=2
-Xos_n SUM_N AMP_IN_N cap_cmim w=18.26u l=18.26u
-Xinj_n SUM_N VCM cap_cmim w=10u l=10u
-Xflip_nn CF_N PHI2 VOUTN 0 sg13_lv_nmos w=8u l=0.3u ng=2
-Xflip_np CF_N PHI2B VOUTN VDD sg13_lv_pmos w=16u l=0.3u ng=4
-Xdac_np CS_N REFP_N_B VREFP VDD sg13_lv_pmos w=8u l=0.13u ng=2
-Xdac_nn CS_N REFN_N VREFN 0 sg13_lv_nmos w=4u l=0.13u ng=1
-Xdac_nc VCM CS_N VCM_N VCM_N_B VDD 0 vcm_switch
-Xdac_nc_inv VCM_N_B VCM_N VDD 0 sg13g2_inv_1
-
-* the pair
-Xpair AMP_IN_P AMP_IN_N VOUTP VOUTN PHI1 AMP_RUN SLEEP VCM VBN VBP VB1N VB1P VDD 0 ringamp_pair
-
-* next stage, CMFB sense capacitors and wires
-Xload VOUTP VOUTN PHI2 PHI2B PHI2E PHI1 VREFP VREFN VCM VDD_NEXT 0 next_stage
-Xsense_p VOUTP VCM cap_cmim w=7u l=7u
-Xsense_n VOUTN VCM cap_cmim w=7u l=7u
-Xw_sum_p SUM_P 0 cparasitic c=8f
-Xw_sum_n SUM_N 0 cparasitic c=8f
-Xw_out_p VOUTP 0 cparasitic c=15f
-Xw_out_n VOUTN 0 cparasitic c=15f
-Xw_vbn VBN 0 cparasitic c=20f
-Xw_vbp VBP 0 cparasitic c=20f
-Xw_vb1n VB1N 0 cparasitic c=20f
-Xw_vb1p VB1P 0 cparasitic c=20f
+* the pair in its flip-around, bias and next-stage load
+Xflip VINP VINN VOUTP VOUTN VREFP VREFN VCM PHI1 PHI1B PHI1E PHI2 PHI2B PHI2E
++ REFP_P_B REFN_P VCM_P REFP_N_B REFN_N VCM_N AMP_RUN SLEEP VDD VDD_NEXT 0 pair_flip_around
 Cdh DH 0 5f
 Cdl DL 0 5f
 
-.save v(VDD) v(PHI2E) v(xload.cs_p) v(xload.sum_p) v(xload.cs_n) v(xload.sum_n)
+.save v(VDD) v(PHI2E) v(xflip.xload.cs_p) v(xflip.xload.sum_p) v(xflip.xload.cs_n) v(xflip.xload.sum_n)
 
 .control
 tran 1n 1105n
-let held_p = v(xload.cs_p) - v(xload.sum_p)
-let held_n = v(xload.cs_n) - v(xload.sum_n)
+let held_p = v(xflip.xload.cs_p) - v(xflip.xload.sum_p)
+let held_n = v(xflip.xload.cs_n) - v(xflip.xload.sum_n)
 let half = v(VDD)[0] / 2
 let reads = vector(4)
 let edges = vector(4)
@@ -114,16 +71,11 @@ while index < 4
   let reads[index] = m_side_p - m_side_n
   let index = index + 1
 end
-let positive = abs(reads[0] - reads[1]) * 1e3
-let negative = abs(reads[2] - reads[3]) * 1e3
-let error_mv = positive
-if negative > positive
-  let error_mv = negative
-end
-let positive_mv = reads[0] * 1e3
-let negative_mv = reads[2] * 1e3
-print positive_mv negative_mv
-print positive negative
-print error_mv
+let normal = reads[0]
+let long = reads[1]
+echo "settle: sign=1 normal=$&normal long=$&long"
+let normal = reads[2]
+let long = reads[3]
+echo "settle: sign=-1 normal=$&normal long=$&long"
 .endc
 .end

@@ -7,6 +7,7 @@ Ringamp pair: output-stage quiescent current at nine settled output levels
 .include circuits/strongarm.spice
 .include benches/lib/next_stage.spice
 .include benches/lib/references.spice
+.include benches/lib/pair_flip_around.spice
 
 * residue levels
 * Level k is a differential residue of -0.8 V + k 0.2 V, so each output moves 0.1 V a level
@@ -63,65 +64,21 @@ Vinn INN_SOURCE 0 pwl(0 {vcm-side(0)}
 Xinp INP_SOURCE VINP 0 rsil w=2u l=13u
 Xinn INN_SOURCE VINN 0 rsil w=2u l=13u
 
-* bias
-Xbias PD VBN VBP VB1N VB1P VDD 0 ringamp_bias
-Xpd PD VDD 0 sg13g2_tielo
-
-* flip-around network, P side, as in stage_core
-Xsample_p VINP CS_P CF_P PHI1 PHI1B VDD 0 bootstrap_switch
-Xcs_p SUM_P CS_P cap_cmim w=16.33u l=16.33u
-Xcf_p SUM_P CF_P cap_cmim w=16.33u l=16.33u
-Xreset_p SUM_P PHI1E VREFN 0 sg13_lv_nmos w=10u l=0.13u ng=2
-Xos_p SUM_P AMP_IN_P cap_cmim w=18.26u l=18.26u
-Xinj_p SUM_P VCM cap_cmim w=10u l=10u
-Xflip_pn CF_P PHI2 VOUTP 0 sg13_lv_nmos w=8u l=0.3u ng=2
-Xflip_pp CF_P PHI2B VOUTP VDD sg13_lv_pmos w=16u l=0.3u ng=4
-Xdac_pp CS_P REFP_P_B VREFP VDD sg13_lv_pmos w=8u l=0.13u ng=2
-Xdac_pn CS_P REFN_P VREFN 0 sg13_lv_nmos w=4u l=0.13u ng=1
-Xdac_pc VCM CS_P VCM_P VCM_P_B VDD 0 vcm_switch
-Xdac_pc_inv VCM_P_B VCM_P VDD 0 sg13g2_inv_1
-
-* N side
-Xsample_n VINN CS_N CF_N PHI1 PHI1B VDD 0 bootstrap_switch
-Xcs_n SUM_N CS_N cap_cmim w=16.33u l=16.33u
-Xcf_n SUM_N CF_N cap_cmim w=16.33u l=16.33u
-Xreset_n SUM_N PHI1E VREFN 0 sg13_lv_nmos w=10u l=0.13u ng=2
-Xos_n SUM_N AMP_IN_N cap_cmim w=18.26u l=18.26u
-Xinj_n SUM_N VCM cap_cmim w=10u l=10u
-Xflip_nn CF_N PHI2 VOUTN 0 sg13_lv_nmos w=8u l=0.3u ng=2
-Xflip_np CF_N PHI2B VOUTN VDD sg13_lv_pmos w=16u l=0.3u ng=4
-Xdac_np CS_N REFP_N_B VREFP VDD sg13_lv_pmos w=8u l=0.13u ng=2
-Xdac_nn CS_N REFN_N VREFN 0 sg13_lv_nmos w=4u l=0.13u ng=1
-Xdac_nc VCM CS_N VCM_N VCM_N_B VDD 0 vcm_switch
-Xdac_nc_inv VCM_N_B VCM_N VDD 0 sg13g2_inv_1
-
-* the pair
-Xpair AMP_IN_P AMP_IN_N VOUTP VOUTN PHI1 AMP_RUN SLEEP VCM VBN VBP VB1N VB1P VDD 0 ringamp_pair
-
-* next stage, CMFB sense capacitors and wires
-Xload VOUTP VOUTN PHI2 PHI2B PHI2E PHI1 VREFP VREFN VCM VDD_NEXT 0 next_stage
-Xsense_p VOUTP VCM cap_cmim w=7u l=7u
-Xsense_n VOUTN VCM cap_cmim w=7u l=7u
-Xw_sum_p SUM_P 0 cparasitic c=8f
-Xw_sum_n SUM_N 0 cparasitic c=8f
-Xw_out_p VOUTP 0 cparasitic c=15f
-Xw_out_n VOUTN 0 cparasitic c=15f
-Xw_vbn VBN 0 cparasitic c=20f
-Xw_vbp VBP 0 cparasitic c=20f
-Xw_vb1n VB1N 0 cparasitic c=20f
-Xw_vb1p VB1P 0 cparasitic c=20f
+* the pair in its flip-around, bias and next-stage load
+Xflip VINP VINN VOUTP VOUTN VREFP VREFN VCM PHI1 PHI1B PHI1E PHI2 PHI2B PHI2E
++ REFP_P_B REFN_P VCM_P REFP_N_B REFN_N VCM_N AMP_RUN SLEEP VDD VDD_NEXT 0 pair_flip_around
 Cdh DH 0 5f
 Cdl DL 0 5f
 
 .control
 * output devices of both ringamps, and the bias generator's replicas of them, whose current
 * scaled by the ratio of W/L is the quiescent current it sets for the main devices
-set pmos_p = n.xpair.xampp.xo3p.nsg13_lv_pmos
-set nmos_p = n.xpair.xampp.xo3n.nsg13_lv_nmos
-set pmos_n = n.xpair.xampn.xo3p.nsg13_lv_pmos
-set nmos_n = n.xpair.xampn.xo3n.nsg13_lv_nmos
-set replica_p = n.xbias.xsp3.nsg13_lv_pmos
-set replica_n = n.xbias.xsn3.nsg13_lv_nmos
+set pmos_p = n.xflip.xpair.xampp.xo3p.nsg13_lv_pmos
+set nmos_p = n.xflip.xpair.xampp.xo3n.nsg13_lv_nmos
+set pmos_n = n.xflip.xpair.xampn.xo3p.nsg13_lv_pmos
+set nmos_n = n.xflip.xpair.xampn.xo3n.nsg13_lv_nmos
+set replica_p = n.xflip.xbias.xsp3.nsg13_lv_pmos
+set replica_n = n.xflip.xbias.xsn3.nsg13_lv_nmos
 
 save v(VOUTP) v(VOUTN) v(VCM) @{$pmos_p}[ids] @{$nmos_p}[ids] @{$pmos_n}[ids] @{$nmos_n}[ids]
 save @{$replica_p}[ids] @{$replica_n}[ids]

@@ -166,7 +166,7 @@ the pair's GDS into build/gds and `make layout-png` redraws doc/ringamp_pair_lay
 | layout/ | the ringamp pair's layout script (klayout.db and the kit's PCells) and its picture script |
 | rtl/ | the wake-up sequencer in SystemVerilog |
 | scripts/ | synthesis of the sequencer to kit cells and the netlist writer |
-| benches/ | ngspice decks; benches/lib holds the next-stage load, the references and the tie-cell enables; benches/post the measurement scripts |
+| benches/ | ngspice decks; benches/lib holds the next-stage load, the references, the tie-cell enables and the pair's flip-around environment shared by pair_step and the ringamp benches; benches/post the measurement scripts |
 | signoff/ | the locked limits, the stage's and the pair's sign-off configurations and the pending list; signoff/crossed the crossed-corner configuration, kept out of CI |
 | tests/ | unit tests of the scripts; tests/faults the planted faults |
 | doc/ | design notes, the design review, the changes to the plan and the pair's layout picture |

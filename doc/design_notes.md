@@ -246,6 +246,11 @@ ideal sources stand in only for the bench's phases and loop break.
 14. The drawn pair's configuration first ran without rshunt, and pair_step lost its operating
     point at slow on the next stage's floating comparator gates, as the stage benches did before.
     It now sets rshunt = 1e12 as the stage does.
+15. pair_step, the closed-loop transfer and the quiescent bench each carried their own copy of the
+    pair's flip-around network, bias and next-stage load, and pair_step computed its settling
+    error in the deck while the settling bench left it to measure.py. The network is now one
+    subcircuit (benches/lib/pair_flip_around.spice), and pair_step prints settle records for the
+    same post script as the settling bench.
 
 ## Layout of the ringamp pair
 
