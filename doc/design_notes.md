@@ -135,7 +135,8 @@ ideal sources stand in only for the bench's phases and loop break.
     diode. The return ratio is non-inverting at low frequency at typ and slow (48 and 50 dB at
     -180 degrees), so the bench fails there, and at fast it crosses at 0.76 MHz with 91 degrees.
     The closed-loop transfer bench (make ringamp-transfer) at typ finds 16 sign changes of the
-    slope over the 17 levels and 10.7 mV of deviation from a line. The quiescent bench, with the
+    slope over the 17 levels and 10.7 mV of deviation from a line (12 and 9.9 mV with the 12 um
+    diode, in a run of this revision's bench). The quiescent bench, with the
     12 um VBP diode, finds the output stage idling at 7 to 17 nA at typ. These are the first
     cut's figures, kept as the reference for a new core.
 
