@@ -9,7 +9,7 @@ CORNER ?= typ
 # compiled PCell code stays in build/, so that two runs never write the kit's caches at once
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache klayout -zz
 
-.PHONY: all deps sequencer layout layout-png test pytest signoff pending comparator readout crossed ringamp-transfer ringamp-loop ringamp-quiescent cputime clean
+.PHONY: all deps sequencer layout layout-png test pytest signoff pending logic flow model spectrum comparator readout crossed ringamp-transfer ringamp-loop ringamp-quiescent cputime clean
 
 all: sequencer
 
@@ -17,10 +17,10 @@ all: sequencer
 build/deps.stamp:
 	@mkdir -p build
 	@missing=""; \
-	for tool in yosys ngspice klayout signoff; do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
+	for tool in yosys ngspice klayout signoff iverilog vvp openroad; do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
 	if [ -n "$$missing" ]; then echo "required tools not found:$$missing"; exit 1; fi
-	@if ! $(PYTHON) -c 'import pytest' 2>/dev/null; then \
-		apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y python3-pytest; fi
+	@if ! $(PYTHON) -c 'import pytest, numpy' 2>/dev/null; then \
+		apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y python3-pytest python3-numpy; fi
 	@touch $@
 
 deps: build/deps.stamp
@@ -55,6 +55,21 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 test: pytest signoff
+
+# sequencer: self-checking bench and reset test, on the RTL and a fresh gate netlist
+logic: | build/deps.stamp
+	$(PYTHON) benches/logic/sequencer.py build/logic
+
+# sequencer through the stock OpenROAD flow, with its own two-corner STA
+flow: | build/deps.stamp
+	$(PYTHON) flow/run_flow.py
+
+# the stage model's command benches at one corner
+model: all
+	signoff sim signoff/stage.toml model --corner $(CORNER)
+
+spectrum: all
+	signoff sim signoff/stage.toml spectrum --corner $(CORNER)
 
 # Sweeps and block benches kept out of CI; results go to doc/design_notes.md
 comparator: all

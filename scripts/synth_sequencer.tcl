@@ -10,3 +10,4 @@ hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean -purge
 tee -o build/wake_sequencer.stat stat -liberty $lib
 write_json build/wake_sequencer.json
+write_verilog -noattr build/wake_sequencer.v
