@@ -28,7 +28,7 @@ Xload VOUTP VOUTN xdut.phi2 xdut.phi2b xdut.phi2e xdut.phi1 VREFP VREFN VCM VDD_
 Cdh DH 0 5f
 Cdl DL 0 5f
 
-.save v(VDD) v(xdut.phi2e) v(xload.cs_p) v(xload.sum_p) v(xload.cs_n) v(xload.sum_n)
+.save v(VDD) v(xdut.phi2e) v(xload.cs_p) v(xload.sum_p) v(xload.cs_n) v(xload.sum_n) v(VOUTP) v(VOUTN)
 
 .control
 tran 1n 1105n
@@ -57,5 +57,9 @@ echo "settle: sign=1 normal=$&normal long=$&long"
 let normal = reads[2]
 let long = reads[3]
 echo "settle: sign=-1 normal=$&normal long=$&long"
+
+* output waveform for the datasheet
+let vout_diff = v(VOUTP) - v(VOUTN)
+wrdata settling_wave.txt vout_diff v(xdut.phi2e)
 .endc
 .end

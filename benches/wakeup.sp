@@ -34,6 +34,7 @@ Cready READY 0 5f
 
 .save v(VDD) v(xrefs.refp_source) v(xrefs.refn_source) v(VINP) v(VINN) v(DH) v(DL) v(READY)
 + v(xdut.xcore.phi2e) v(xdut.xcore.phi1e) v(xload.cs_p) v(xload.sum_p) v(xload.cs_n) v(xload.sum_n)
++ v(SLEEP) v(xdut.bias_en) v(xdut.amp_en) v(xdut.cm_preset) v(VOUTP) v(VOUTN)
 
 .control
 tran 1n 2255n
@@ -66,5 +67,9 @@ while clock <= 24
   echo "wake: clock=$&clock vin=$&m_vin res=$&res dh=$&m_dh dl=$&m_dl ready=$&m_ready vref=$&vref vdd=$&supply"
   let clock = clock + 1
 end
+
+* wake sequence for the datasheet
+let vout_diff = v(VOUTP) - v(VOUTN)
+wrdata wakeup_wave.txt v(SLEEP) v(xdut.bias_en) v(xdut.amp_en) v(xdut.cm_preset) v(READY) vout_diff
 .endc
 .end
