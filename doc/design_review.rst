@@ -26,7 +26,8 @@ and its item stands in ``signoff/pending``.
        with the DZD devices.
      - ``make ringamp-transfer`` (closed-loop static transfer over 17 levels) replaces the
        open-loop bench, which folded. On the first cut it finds 16 sign changes of the slope at
-       typ, so the gain target is not met (design notes 13 and 19). The spectrum row is not built.
+       typ, so the gain target is not met (design notes 13 and 19). The spectrum row (model bench
+       spectrum) carries the fitted Cs/Cf and gain pattern of each sample and misses 58 dB.
    * - DR-2 fit definition
      - serious
      - Fitting (D Vref + r)/2 against vin lets a flat gain error of 0.22% alone reach 0.57 mV.
@@ -99,8 +100,8 @@ and its item stands in ``signoff/pending``.
      - minor
      - Noise frozen on a 200 fF C_OS is 0.25 mV input-referred at 85 C.
      - C_OS is 0.5 pF per side.
-     - circuits/stage_core.spice. The spectrum row and the model's noise lines are not
-       built yet.
+     - circuits/stage_core.spice; the spectrum row, whose model takes the frozen noise from
+       .noise in the auto-zero state (model/decks/noise.sp).
    * - DR-13 strobe kickback
      - minor
      - Strobing on the sampling edge puts comparator kickback on the sampling nodes while the
@@ -277,8 +278,8 @@ R5-7.
      - The line is budgeted at 0.36 mV and the ringamp's gain-variation line at 0.19 mV, about
        4 dB more open-loop gain at the ends of the swing. Not carried yet, since the ringamp is
        not redesigned.
-     - residue_nonlinearity_mismatch row (pending); a model unit test with a planted step (model
-       not built yet).
+     - residue_nonlinearity_mismatch row (pending); tests/test_model.py plants a capacitor step
+       and a gain error and checks the D Vref/2 (Delta - delta) pattern.
    * - R5-2 comparator load on the outputs
      - minor
      - 164 to 200 fF a comparator puts 1114 fF on each output instead of 1014 fF and leaves
@@ -294,7 +295,8 @@ R5-7.
        96.5 of the 100 mV redundancy before the tracking lag.
      - Budget with the measured skew. A full-scale 9.7 MHz sine bench for the comparators at slow
        is not built yet.
-     - function row; the spectrum row with the measured delay (model not built yet).
+     - function row; the spectrum row, whose comparators decide on the input at the PHI1E to
+       PHI1 delay measured in model/decks/thresholds.sp (0.33 to 0.73 ns).
    * - R5-4 threshold polarity
      - minor
      - Pulling the bottom plates to VSS inverts the input at the gates, so a step on the gate
@@ -305,8 +307,9 @@ R5-7.
      - minor
      - An error v on C_OS appears at the output as v/beta, 1.25 v at the input, so the 0.14 mV
        line is 0.175 mV and the noise line 0.22 mV.
-     - The model must apply the factor. Not built yet.
-     - spectrum row (pending).
+     - The model multiplies the frozen noise by (Cs + Cf + Cinj)/Cf, 2.38 at typ, before the
+       residue gain.
+     - spectrum row (pending for the ringamp's scatter).
    * - R5-6 RUN overlapping PHI1
      - minor
      - If PHI2D were a plain delay it would fall 0.43 to 0.56 ns after PHI2, while PHI1 may rise

@@ -1,12 +1,15 @@
 """Block simulations of the model, run in ngspice through signoff's header and netlist."""
 
-import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+from measure import RecordError, read_records  # noqa: E402
+
 DECKS = ROOT / "model" / "decks"
 STAGE_CORE = ROOT / "circuits" / "stage_core.spice"
 CMFB = ROOT / "circuits" / "sc_cmfb.spice"
@@ -124,24 +127,10 @@ def run(deck, name, parameters=None):
 
 def records(lines, tag, minimum=1):
     """key=value records printed as `TAG: ...`; a garbled, missing or non-finite field fails."""
-    found = []
-    prefix = tag + ":"
-    for number, line in enumerate(lines, 1):
-        line = line.strip()
-        if not line.startswith(prefix):
-            continue
-        record = {}
-        for field in line[len(prefix):].split():
-            key, sep, value = field.partition("=")
-            if not sep or not key:
-                raise SimulationError(f"line {number}: '{field}' is not key=value")
-            try:
-                record[key] = float(value)
-            except ValueError:
-                raise SimulationError(f"line {number}: {key}={value} is not a number") from None
-            if not math.isfinite(record[key]):
-                raise SimulationError(f"line {number}: {key} is {value}")
-        found.append(record)
+    try:
+        found = read_records(lines, tag)
+    except RecordError as problem:
+        raise SimulationError(str(problem)) from None
     if len(found) < minimum:
         raise SimulationError(f"{len(found)} '{tag}:' records, at least {minimum} needed")
     return found

@@ -44,8 +44,12 @@ def finish(figure, path):
     print(f"wrote {path}")
 
 
+def linearity_samples(runs, corner):
+    return conversions(read_records(log_lines(runs / "linearity" / corner), "sample"), 32)
+
+
 def residue_transfer(runs, out):
-    samples = conversions(read_records(log_lines(runs / "linearity" / "typ"), "sample"), 32)
+    samples = linearity_samples(runs, "typ")
     figure, axis = plt.subplots(figsize=SIZE)
     for segment, colour in ((-1, "tab:blue"), (0, "tab:green"), (1, "tab:red")):
         points = [(vin, res) for vin, res, d, vref in samples if d == segment]
@@ -61,7 +65,7 @@ def residue_transfer(runs, out):
 def nonlinearity(runs, out):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        samples = conversions(read_records(log_lines(runs / "linearity" / corner), "sample"), 32)
+        samples = linearity_samples(runs, corner)
         xs = [vin - d * vref / 2 for vin, res, d, vref in samples]
         ys = [res for vin, res, d, vref in samples]
         mean_x, mean_y, gain = fit_line(xs, ys, "inputs")

@@ -1,9 +1,9 @@
 # Design notes
 
 Each failure met while designing the stage, with its cause and the fix or the reason it is still
-open. Figures name the run that made them. All of them come from schematic simulations (no layout
-is drawn yet). "Scratch deck" means a closed-loop flip-around deck kept outside the project, with
-the real ringamp and bias generator, kit switches and the next-stage load.
+open. Figures name the run that made them, and come from schematic simulations unless they are
+marked extracted or model. "Scratch deck" means a closed-loop flip-around deck kept outside the
+project, with the real ringamp and bias generator, kit switches and the next-stage load.
 
 ## Ringamp and bias generator
 
@@ -267,3 +267,59 @@ ideal sources stand in only for the bench's phases and loop break.
    placement, with an annealed order and mirrored PMOS block, reached 3220 um2 and 448 fF with
    16 to 24 fF on V1, CP and CN, against 4831 um2 and 465 fF with 24 to 31 fF for the committed
    script, and pair_step still gave 112 mV at typ. The shorter script was kept.
+
+## Stage model
+
+The model (model/) solves each side's flip-around charge balance,
+vout = v + (Cs/Cf) (v - vdac) + error(vout), where error(vout) is a quadratic in the side's
+output fitted together with Cs/Cf to twelve levels of the MDAC fit deck (model/decks/mdac.sp,
+four residues a segment, decisions forced). What the fit leaves in the differential residue is
+kept as a random term, the scatter of the ringamps' stops in their dead zones. Sampling kT/C comes
+from the measured Cs + Cf, the noise frozen on C_OS from .noise in the auto-zero state (an
+estimate, since ngspice has no periodic noise analysis) times (Cs + Cf + Cinj)/Cf, the bottom
+plates' lag from the switch's Ron over the input range, and the comparators' thresholds and their
+delay after PHI1E from a bisection deck. The model bench compares it with the transistor stage
+core at 16 levels that no fit uses. The spectrum bench runs a 4096-point coherent 9.70 MHz sine at
+-0.5 dBFS with an ideal 9-bit backend of weight 2.
+
+1. The threshold deck first read the decisions in the first cycle after reset. At slow the low
+   comparator's first decision was wrong at every step, the search ran to the end of its window
+   (-136.5 mV), and the model decided D = -1 where the stage decided 0, which gave 384 mV of
+   disagreement at one level (model bench at slow). Both comparators are now read in the second
+   cycle, which gives -187 mV at slow, within 5 mV of the comparator bench.
+2. Each side's fit leaves 1.3 to 1.8 mV rms, but at fast most of it is common mode, which the
+   residue never sees. Drawn per side it put the worst spectrum sample at 52.7 dB at fast. The
+   random term now comes from the differential residue (0.6 to 0.9 mV at fast, 1.4 to 2.1 mV at
+   typ), which gives 57.8 dB at fast, recomputed from the same block records.
+3. A cubic error polynomial over twelve levels follows the scatter as much as the ringamp's gain.
+   Degrees 1 to 3 gave 2.4 to 2.7 mV of agreement at typ and 0.31 to 0.36 mV at fast on the same
+   records, so the quadratic is kept for the output-dependent gain.
+4. At typ the fitted Cs/Cf is 1.001 to 1.004 with equal capacitors. It takes up the part of the
+   ringamps' error that follows the decision, and the fit noise from the scatter. Holding it at
+   1.000 changed the agreement by less than 0.5 mV, so the fitted value is kept.
+5. The agreement at fast (0.35 mV) has a pattern with the decision (+0.3 mV for D = -1, near zero
+   for D = 0, -0.2 mV for D = +1), the size of the fitted ratio's uncertainty with the scatter of
+   twelve levels. At typ the difference is the scatter itself (2.5 mV at one level), and at slow
+   the limit cycle. The agreement row stays open with the ringamp.
+6. The threshold search took 119 s with nine halvings of 105 ns runs. It now halves six times
+   (2 mV, far inside the 200 mV of redundancy), about 65 s a run.
+7. ngspice refused the noise analysis ("ac input not found") until the input source had an AC
+   value.
+
+## Sequencer bench and flow
+
+1. The synchronous count with no upper limit changes no output, so the self-checking bench
+   cannot see it. Seven other slips tried on a copy (READY or AMP_EN on the wrong clock, CM_PRESET
+   inverted, one synchroniser stage, SLEEP ignored, a synchronously cleared count, READY without
+   its asynchronous clear) were each caught. The planted one clears the synchroniser only on a
+   clock edge, and the bench counts 1958 failed checks with it.
+2. Cores smaller than 55.7 x 56.7 um stopped the flow's power grid (PDN-0185), because the
+   platform's TopMetal straps need 53.6 um each way. The die is 92.16 x 94.5 um for about 20
+   cells.
+3. On the platform's own tracks global and detailed routing took 8 and 10 s. Tracks on the cells'
+   grid (0.48 by 0.42 um) and a layer adjustment of 0.3 brought them to 3 and 4 s.
+4. The routing and antenna reports are empty when the block is clean, so an empty report alone
+   would read as zero. The flow script also checks their counts against the final counts in the
+   routing log.
+5. Open: the STA check uses the flow's one extraction, with nominal rules, at both corners, not
+   worst RC at slow and best at fast.

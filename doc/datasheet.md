@@ -1,0 +1,115 @@
+# handrail-stage: 1.5-bit ringamp residue stage for IHP SG13G2
+
+handrail-stage is the front stage of a 10-bit, 20 MS/s pipelined ADC, delivered as a hard macro
+for IHP SG13G2 on the 1.2 V core devices. It samples a 1.6 Vpp differential input, decides
+D = -1, 0 or +1 against plus and minus a quarter of the reference, and hands the residue
+2 vin - D Vref to the next stage. The MDAC is a pseudo-differential flip-around with 400 fF
+sampling and feedback capacitors per side, amplified by one three-stage ring amplifier per side
+with dead-zone degeneration. Sampling is bootstrapped, the comparators are StrongARM latches with
+capacitor-ratio thresholds, a switched-capacitor loop sets the output common mode, and a small
+synthesised sequencer sleeps and wakes the stage.
+
+The stage works at typical in every row that the transistors hold there. Its first-cut ring
+amplifiers stop at scattered places in their dead zones and have a limit cycle at slow, so the
+rows at slow and fast, the nonlinearity, the model's agreement and the SNDR are not met yet.
+Those rows are listed as open below, with their figures.
+
+## Results
+
+Figures come from `signoff run` on signoff/stage.toml and signoff/ringamp_pair.toml in the
+clean-clone run of this revision (RESULTS_RUN). "Schematic" is a transistor simulation with
+estimated wire loads, "extracted" one of the drawn pair with its extracted capacitance, and
+"model" the numpy stage model with parameters from block simulations at the same corner.
+
+| row | limit | typ | slow | fast | source | status |
+|---|---|---|---|---|---|---|
+RESULTS_TABLE
+
+The corners are tt, 1.2 V, 27 C (typ), ss, 1.08 V, -40 C with worst-case passives (slow) and
+ff, 1.32 V, 85 C with best-case passives (fast). VCM is VDD/2 and VREFP - VREFN is 0.8 V.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VINP, VINN | in | differential input, 1.6 Vpp full scale about VCM, 50 ohm source assumed |
+| VREFP, VREFN | in | references, VCM +/- 0.4 V; no DC current is drawn |
+| VCM | in | common mode, VDD/2 |
+| CLK | in | 20 MHz, 50 % duty; high samples (phi1), low amplifies (phi2) |
+| SLEEP | in | high puts the stage to sleep at once; falling starts the wake-up sequence |
+| RST_N | in | asynchronous reset, active low |
+| VOUTP, VOUTN | out | residue per side, valid to the next stage when its PHI2E falls |
+| DH, DL | out | thermometer decisions, D = DH + DL - 1, updated at PHI2D |
+| READY | out | high once the common-mode loop has settled after a wake-up |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+The outputs drive the next stage's sampling network directly: 200 fF sampling and 200 fF feedback
+capacitors behind a bootstrapped switch, two comparator inputs of 164 to 200 fF, and about 35 fF
+of wiring per side.
+
+## Timing
+
+CLK rising starts phi1. The summing nodes open on PHI1E, the comparators and the bottom plates
+sample on PHI1, and the ringamps amplify in phi2. The next stage takes the residue when this
+stage's PHI2E falls, which is also the end of amplification. Gaps between the internal phases,
+from the clock_gen bench (schematic):
+
+| from CLK edge or phase | to | typ | slow | fast |
+|---|---|---|---|---|
+| CLK falling | PHI1E falling | 0.18 ns | 0.27 ns | 0.13 ns |
+| PHI1E falling | STROBE | 0.24 ns | 0.41 ns | 0.16 ns |
+| PHI1E falling | PHI1 falling | 0.45 ns | 0.71 ns | 0.32 ns |
+| PHI1 falling | PHI2 rising | 0.91 ns | 1.40 ns | 0.68 ns |
+| STROBE | PHI2D rising | 1.71 ns | 2.57 ns | 1.30 ns |
+| CLK rising | PHI2E falling | 0.16 ns | 0.25 ns | 0.11 ns |
+| PHI2E falling | PHI2 falling | 0.62 ns | 0.89 ns | 0.48 ns |
+| PHI2 falling | PHI1 rising | 0.82 ns | 1.21 ns | 0.62 ns |
+
+A comparator decides within 2.25 ns of STROBE at slow with 1 mV of overdrive, which leaves 0.40 ns
+before PHI2D captures the decision.
+
+## Wake-up and sleep
+
+SLEEP high or RST_N low clears the sequencer's flip-flops through their asynchronous resets, so
+the bias turns off, the ringamps go to their sleep state and READY falls even if CLK stops on the
+same edge. Only the release is synchronised. Clocks are counted as CLK rising edges after SLEEP
+falls:
+
+| clock | event |
+|---|---|
+| 1 | first synchroniser flip-flop set |
+| 2 | BIAS_EN, the bias generator starts (58 to 75 ns) |
+| 6 | AMP_EN rises and CM_PRESET falls, the ringamps and the CMFB run |
+| 7 | first residue |
+| 15 | READY, after eight conversions of common-mode settling |
+
+WAKEUP_SENTENCE
+
+![Wake-up at typ](wakeup.png)
+
+## Power
+
+POWER_SENTENCE
+
+## Curves
+
+![Residue transfer at typ](residue_transfer.png)
+
+![Residue nonlinearity at the three corners](nonlinearity.png)
+
+![Settling to a +0.4 V residue at typ](settling.png)
+
+![Model spectrum at the worst sample](spectrum.png)
+
+## Layout of the ringamp pair
+
+Both ringamps are drawn as one common-centroid cell (layout/ringamp_pair.py): every matched
+device is split in two and placed A B B A, with dummies at the row ends and guard rings. It is
+DRC clean and LVS matched, 4831 um2 with 465 fF of extracted wiring. The stage benches still
+simulate the schematic pair, because the first-cut ringamp cannot take the 25 to 31 fF of wiring
+on its internal nodes (pair_settling row above).
+
+![Ringamp pair layout](ringamp_pair_layout.png)
+
+The plots are drawn by scripts/datasheet_plots.py from the run folders of `signoff run
+signoff/stage.toml`, and the layout picture by `make layout-png`.
