@@ -14,14 +14,7 @@ set status [catch {
   read_sdc $::env(STA_SDC)
   set_propagated_clock [all_clocks]
 
-  # Without a SPEF from the flow we estimate the wires from the placement, as the
-  # flow does before extraction. That needs the platform's layer RC.
-  if {$::env(STA_PARASITICS) eq "estimate"} {
-    source $::env(STA_RC_TCL)
-    estimate_parasitics -placement
-  } else {
-    read_spef $::env(STA_PARASITICS)
-  }
+  read_spef $::env(STA_PARASITICS)
 
   # slacks in ns
   set_cmd_units -time ns

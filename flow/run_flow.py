@@ -16,7 +16,7 @@ SDC = ROOT / "flow" / "wake_sequencer" / "constraint.sdc"
 STA_SCRIPT = ROOT / "flow" / "corner_sta.tcl"
 DEFAULT_FLOW_HOME = "/opt/orfs/flow"
 CORNERS = ("slow", "fast")
-FLOW_VARIABLES = ("CORNERS", "SLOW_LIB_FILES", "FAST_LIB_FILES", "PLATFORM_DIR",
+FLOW_VARIABLES = ("CORNERS", "SLOW_LIB_FILES", "FAST_LIB_FILES",
                   "RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "OBJECTS_DIR")
 
 
@@ -209,13 +209,14 @@ def corner_slacks(work, variables, corner):
     if not odb.is_file():
         raise FlowError(f"the flow left no {odb}")
     spef = results / "6_final.spef"
+    if not spef.is_file():
+        raise FlowError(f"the flow left no {spef}, so the routed wires cannot be timed")
     slack_report = work / f"sta_{corner}_slack.rpt"
     slack_report.unlink(missing_ok=True)
     env = dict(os.environ,
                STA_LIBERTY=" ".join(variables[f"{corner.upper()}_LIB_FILES"]),
                STA_ODB=str(odb), STA_SDC=str(SDC),
-               STA_PARASITICS=str(spef) if spef.is_file() else "estimate",
-               STA_RC_TCL=str(Path(variables["PLATFORM_DIR"][0]) / "setRC.tcl"),
+               STA_PARASITICS=str(spef),
                STA_SLACK_REPORT=str(slack_report),
                STA_PATH_REPORT=str(work / f"sta_{corner}_paths.rpt"))
     log = work / f"sta_{corner}.log"

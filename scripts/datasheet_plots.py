@@ -112,7 +112,7 @@ def spectrum(runs, out):
     axis.plot(frequency, decibels, lw=0.6)
     axis.set_ylim(-120, 5)
     axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("dBFS")
+    axis.set_ylabel("dB below the signal")
     axis.set_title(f"Model spectrum, worst run {worst[1]}: SNDR {worst[0]:.1f} dB", fontsize=9)
     axis.grid(alpha=0.3)
     finish(figure, out / "spectrum.png")

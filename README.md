@@ -7,7 +7,7 @@ two in a pseudo-differential flip-around MDAC. Each side has its own three-stage
 whose dead-zone degeneration (DZD) devices hold the open-loop gain up as the output swings toward
 the rails. Sampling is bootstrapped, the thresholds come from switched capacitors, a
 switched-capacitor loop sets the output common mode, and a small sequencer sleeps and wakes the
-stage.
+stage. The datasheet is doc/datasheet.md.
 
 ```
  VINP ─[bootstrap_switch]─┬─ Cs ─┐                 ┌─ Cf ─ VOUTP ──▶ next stage
@@ -40,8 +40,10 @@ stage.
 ## Results
 
 The ringamp pair is drawn (layout/ringamp_pair.py), DRC clean and LVS matched, and simulated
-extracted in its own configuration. Every other figure comes from schematic simulations in
-ngspice, because the stage benches still simulate the schematic pair (see below). The row figures
+extracted in its own configuration. The other transistor figures come from schematic simulations
+in ngspice, because the stage benches still simulate the schematic pair (see below), and the sndr
+and agreement rows from the numpy stage model (model/) with parameters from block simulations at
+the same corner and sample. The row figures
 come from `make test` (its `signoff run` on signoff/ringamp_pair.toml and signoff/stage.toml) on
 a clean clone of this revision with an empty HOME. Both ended SIGNOFF OPEN: every failure is
 listed in signoff/pending with its reason.
@@ -60,8 +62,13 @@ listed in signoff/pending with its reason.
 | cm_loop (cmfb bench) | 10 mV | 9.47 | 30.2 | 10.55 | missed at slow and fast |
 | bias_startup (startup bench) | 200 ns | 64 | 75 | 58 | met |
 | pair_settling (pair_step bench, extracted pair alone) | 1 mV | 325.5 | 239.3 | 14.0 | missed |
-| sndr, sfdr, model_agreement | | | | | model not built |
-| logic_bench, logic_reset, flow rows | | | | | not built |
+| sndr (spectrum bench, model, worst of 5 samples) | 58 dB min | 51.8 | 26.0 | 57.7 | missed |
+| sfdr, stretch (spectrum bench, model, worst of 5 samples) | 70 dB min | 57.3 | 39.9 | 70.5 | missed at typ and slow |
+| model_agreement (model bench, model against the schematic stage core) | 0.25 mV | 2.70 | 33.6 | 0.35 | missed |
+| logic_bench (logic bench, failed checks, RTL and gates) | 0 | 0 | | | met |
+| logic_reset (logic bench, unknown outputs after reset in Icarus) | 0 | 0 | | | met |
+| flow_violations (flow bench, routed sequencer) | 0 | 0 | | | met |
+| flow_setup_slack, flow_hold_slack (flow bench, slow and fast, 5 % derate) | 0 ns min | 8.88, 0.129 | | | met |
 
 The comparators now sample on PHI1, after the summing-node switch has opened, so the next
 stage's comparators no longer kick the residue while it is being held. That brought the typical
@@ -74,6 +81,17 @@ doc/design_notes.md with their figures. None holds at slow, so the first cut is 
 that need it stand in signoff/pending. The cm_loop figure at fast went from 6.6 mV in the first
 cut to 10.55 mV here: it moved with the later PHI2D and the CMFB amplifier, and every variant that
 brought it back made the typical wake-up check fail (design note 19 of the ringamp).
+
+The model solves each side's flip-around charge balance with a residual fitted on twelve forced
+conversions of the MDAC with its ringamp pair, and draws what that fit leaves in the differential
+residue as a random term (doc/design_notes.md, stage model). That term is the first-cut ringamp's
+scattered stops: 1.4 to 2.1 mV rms of residue at typ and 0.6 to 0.9 mV at fast, against the 0.45 mV
+of an ideal 10-bit quantiser input-referred. It is why the SNDR reaches only 51.8 dB at typ and
+57.7 dB at fast, and why the model agrees with the transistors within 2.70 mV at typ and 0.35 mV
+at fast but not within 0.25 mV. At slow the fit follows a limit cycle. The sequencer meets its
+rows: 12837 checks on the RTL and as many on the synthesised gates with no failure, no unknown
+output after reset, and the routed block with no violation and 8.88 ns of setup and 0.129 ns of
+hold slack at the slow and fast Liberty corners with a 5 % derate.
 
 Block figures, schematic unless marked, from `signoff sim` on this revision (the make targets run
 the same benches):
@@ -93,7 +111,12 @@ the same benches):
 | sampling switch Ron, both devices | 15.6 ohm | 21.3 ohm | 14.1 ohm | bootstrap |
 | largest voltage across a boost-circuit device | 1.31 V | 1.20 V | 1.42 V | bootstrap |
 | ringamp pair layout: area, wiring (extracted) | 4831 um2, 465 fF | | | signoff run signoff/ringamp_pair.toml |
-| time of one whole-stage clock (DR-11) | 12.3 s (307 s for 25 clocks) | 13.5 s | 11.5 s | stage bench in the clean-clone run, one ngspice thread, wall clock (`make cputime` runs it alone) |
+| model: fitted Cs/Cf, P and N sides (Cs = Cf drawn) | 1.0029, 1.0015 | 0.967, 0.978 (limit cycle) | 0.9987, 1.0015 | model, MDAC fit deck |
+| model: scatter left in the differential residue, rms | 1.80 mV | 48.2 mV | 0.64 mV | model, MDAC fit deck |
+| model: noise frozen on C_OS, rms, from .noise (estimate) | 122 uV | 97 uV | 145 uV | model, noise deck |
+| model: Cs + Cf per side, kT/C sampled on it | 805 fF | 885 fF | 725 fF | model, capacitor deck |
+| model: comparator thresholds, delay from PHI1E to PHI1 | +201 / -197 mV, 0.46 ns | +201 / -187 mV, 0.73 ns | +201 / -199 mV, 0.33 ns | model, threshold deck |
+| time of one whole-stage clock (DR-11) | 11.6 s (291 s for 25 clocks) | 13.2 s | 12.1 s | stage bench in the clean-clone run, one ngspice thread, wall clock (`make cputime` runs it alone) |
 
 The loop-gain and transfer figures marked first cut were taken with the VBP stack's upper diode
 at 8 um, before it went to 12 um, and the quiescent currents with the committed 12 um. They are
@@ -112,37 +135,54 @@ first cut's limit cycle is back, and at ss hot at 1.32 V it loses its operating 
 crossed` runs these benches at the eight crossed corners.
 
 The planted faults are caught in the clean-clone run: the bias start-up fault by the start-up row,
-and the layout fault, in which the gates of each common-centroid group follow A B A B while the
-halves sit A B B A (LVS finds 46 NMOS in the layout against 34 in the schematic).
+the layout fault, in which the gates of each common-centroid group follow A B A B while the
+halves sit A B B A (LVS finds 46 NMOS in the layout against 34 in the schematic), the sequencer
+fault, whose release synchroniser is cleared only on a clock edge, by the logic_bench row (1958
+failed checks), and the feedback-capacitor fault (Cf drawn 16.5 um square against 16.33 um for
+Cs) by function_typ. The same capacitor fault must also fail the sndr row, which it moves in the
+model. That [[fault]] entry waits in signoff/pending until the sndr row passes without it, because
+signoff judges a catch only against a row that passes, and its fifteen spectrum runs would add
+about half an hour to CI.
 
-Run times of the row benches in the clean-clone run, one ngspice thread each, from their run
-folders (eight runs at a time on 8 cores, alongside two block benches niced in the background):
+Run times of the row benches in the clean-clone run, one ngspice thread each (a command bench
+runs its decks one after another), from their run folders, with eight runs at a time on 8 cores:
 
 | bench | runs | seconds a run |
 |---|---|---|
-| linearity | 3 corners and 8 samples at slow | 377 to 481 |
-| wakeup | 3 | 484 to 592 |
-| power | 1 | 417 |
-| stage | 3 | 287 to 338 |
-| cmfb | 3 | 231 to 302 |
-| settling | 3 | 117 to 193 |
-| stability | 3 | 118 to 232 |
-| powerdown | 1 | 137 |
-| startup | 3 | 15 to 16 |
-| pair_step, extracted | 3 | 121 to 174 |
+| wakeup | 3 | 524 to 601 |
+| model (MDAC fit, thresholds, 16-level stage core) | 3 | 467 to 521 |
+| linearity | 3 corners and 8 samples at slow | 344 to 450 |
+| power | 1 | 424 |
+| spectrum (capacitors, MDAC fit, thresholds, Ron, noise, model) | 3 corners x 5 samples | 247 to 352 |
+| stage | 3 | 291 to 329 |
+| cmfb | 3 | 248 to 302 |
+| stability | 3 | 144 to 266 |
+| settling | 3 | 129 to 226 |
+| powerdown | 1 | 121 |
+| flow (stock OpenROAD flow on 2 cores, then STA at slow and fast) | 1 | 63 |
+| startup | 3 | 15 |
+| logic | 1 | 2 |
+| pair_step, extracted | 3 | 131 to 177 |
 
-`bash .ci/run` took 26 minutes: the stage's rows 1342 s and its fault 18 s, the pair's
-configuration with DRC, LVS, extraction and its fault about 4 minutes. That is within the 30
-minutes aimed at. The eleven linearity runs and the three wake-up runs set the length.
+`bash .ci/run` took 45 minutes: the stage's rows 2237 s and its three faults 276 s, the pair's
+configuration with DRC, LVS, extraction and its fault about 4 minutes. That is over the 30
+minutes aimed at and within the 60 the project accepts. The excess is the model's benches: the
+fifteen spectrum runs and three model runs add about 100 thread-minutes, because each one fits the
+model again on its own MDAC deck at its corner and sample (benches share no results). The
+eleven linearity runs and the three wake-up runs still set the critical path.
 
 ## Tools
 
 The sign-off needs `signoff`, the project's sign-off command. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list
 (signoff/pending). Besides it the build uses ngspice, Yosys with read_slang, KLayout (the pair's
-layout script and picture), the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with
-pytest (Debian's python3-pytest, installed by the build when missing). signoff itself runs
-KLayout, Magic and netgen for the pair's DRC, LVS and extraction.
+layout script and picture), Icarus Verilog 13 (iverilog and vvp, for the sequencer's testbench
+and reset test), OpenROAD-flow-scripts with OpenROAD in `$FLOW_HOME` (default /opt/orfs/flow,
+for the sequencer's layout and its own two-corner STA), the IHP SG13G2 kit under `$PDK_ROOT`, GNU
+make and Python 3 with NumPy and pytest (Debian's python3-numpy and python3-pytest, installed by
+the build when missing). The datasheet's plots need matplotlib (Debian's python3-matplotlib),
+which CI does not use. signoff itself runs KLayout, Magic and netgen for the pair's DRC, LVS and
+extraction.
 
 ## Set-up and use
 
@@ -155,18 +195,25 @@ On a fresh machine, as root, with the kit under `$PDK_ROOT`:
 
 `make comparator`, `make readout CORNER=slow`, `make ringamp-transfer`, `make ringamp-loop`,
 `make ringamp-quiescent`, `make crossed` and `make cputime` run the block benches, the crossed
-corners and the timing of one whole-stage clock, which are kept out of CI. `make layout` writes
-the pair's GDS into build/gds and `make layout-png` redraws doc/ringamp_pair_layout.png.
+corners and the timing of one whole-stage clock, which are kept out of CI. `make logic` runs the
+sequencer's testbench and reset test (logs in build/logic), `make flow` lays it out with the
+stock flow (build/flow, NUM_CORES cores, 2 by default, about a minute), and `make model
+CORNER=fast` and `make spectrum CORNER=typ` run the model's command benches at one corner.
+`make layout` writes the pair's GDS into build/gds and `make layout-png` redraws
+doc/ringamp_pair_layout.png. After `make signoff`, `python3 scripts/datasheet_plots.py` redraws
+the datasheet's curves from build/signoff/stage/spec.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one block a file as an ngspice subcircuit; stage_core and residue_stage are the top levels |
+| model/ | the numpy stage model, its command benches (model.bench) and its block decks (model/decks) |
+| flow/ | the sequencer's stock OpenROAD flow: design files, the script that runs it and its STA |
 | layout/ | the ringamp pair's layout script (klayout.db and the kit's PCells) and its picture script |
 | rtl/ | the wake-up sequencer in SystemVerilog |
-| scripts/ | synthesis of the sequencer to kit cells and the netlist writer |
-| benches/ | ngspice decks; benches/lib holds the next-stage load, the references, the tie-cell enables and the pair's flip-around environment shared by pair_step and the ringamp benches; benches/post the measurement scripts |
+| scripts/ | synthesis of the sequencer to kit cells, the netlist writer and the datasheet's plots |
+| benches/ | ngspice decks; benches/lib holds the next-stage load, the references, the tie-cell enables and the pair's flip-around environment shared by pair_step and the ringamp benches; benches/post the measurement scripts; benches/logic the sequencer's Icarus testbenches and their command script |
 | signoff/ | the locked limits, the stage's and the pair's sign-off configurations and the pending list; signoff/crossed the crossed-corner configuration, kept out of CI |
 | tests/ | unit tests of the scripts; tests/faults the planted faults |
-| doc/ | design notes, the design review, the changes to the plan and the pair's layout picture |
+| doc/ | the datasheet with its plots, design notes, the design review, the changes to the plan and the pair's layout picture |

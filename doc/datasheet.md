@@ -17,13 +17,31 @@ Those rows are listed as open below, with their figures.
 ## Results
 
 Figures come from `signoff run` on signoff/stage.toml and signoff/ringamp_pair.toml in the
-clean-clone run of this revision (RESULTS_RUN). "Schematic" is a transistor simulation with
+clean-clone run of this revision (`bash .ci/run`, which calls `make test`). "Schematic" is a transistor simulation with
 estimated wire loads, "extracted" one of the drawn pair with its extracted capacitance, and
 "model" the numpy stage model with parameters from block simulations at the same corner.
 
 | row | limit | typ | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-RESULTS_TABLE
+| function_typ: reconstruction error | 1.6 mV | 1.57 | | | schematic | met |
+| function: the same at every corner | 1.6 mV | 1.57 | 25.5 | 2.34 | schematic | open |
+| residue_nonlinearity | 0.8 mV | 1.70 | 45.6 | 0.90 | schematic (row held on extracted ringamps) | open |
+| residue_nonlinearity_mismatch, 8 samples | 0.8 mV | | 35.6 to 45.3 | | schematic | open |
+| settling after a 0.4 V step | 1 mV | 0.17 | 81.0 | 2.31 | schematic | open |
+| supply_power | 1.2 mW | 0.343 | | | schematic | met |
+| powerdown_current, clock stopped | 5 uA | | | 2.12 | schematic | met |
+| wakeup | 16 clocks | 11 | no value | 7 | schematic | open |
+| sndr, worst of 5 samples | 58 dB min | 51.8 | 26.0 | 57.7 | model | open |
+| sfdr, worst of 5 samples (stretch) | 70 dB min | 57.3 | 39.9 | 70.5 | model | open |
+| ringamp_stability | 0.1 mV | 0.020 | 93.0 | 0.91 | schematic | open |
+| cm_loop | 10 mV | 9.47 | 30.2 | 10.55 | schematic | open |
+| bias_startup | 200 ns | 64 | 75 | 58 | schematic | met |
+| model_agreement at 16 levels | 0.25 mV | 2.70 | 33.6 | 0.35 | model and schematic | open |
+| logic_bench, failed checks | 0 | 0 | | | RTL and gate netlist | met |
+| logic_reset, unknown outputs | 0 | 0 | | | RTL and gate netlist | met |
+| flow_violations | 0 | 0 | | | routed sequencer | met |
+| flow setup and hold slack, 5 % derate | 0 ns min | 8.88 / 0.129 | | | routed sequencer, slow and fast Liberty | met |
+| pair_settling, the drawn pair alone | 1 mV | 325.5 | 239.3 | 14.0 | extracted | open |
 
 The corners are tt, 1.2 V, 27 C (typ), ss, 1.08 V, -40 C with worst-case passives (slow) and
 ff, 1.32 V, 85 C with best-case passives (fast). VCM is VDD/2 and VREFP - VREFN is 0.8 V.
@@ -83,13 +101,22 @@ falls:
 | 7 | first residue |
 | 15 | READY, after eight conversions of common-mode settling |
 
-WAKEUP_SENTENCE
+The wake-up bench wakes the stage with the input common mode 50 mV high and counts the clocks to
+the first residue from which every later one is within 1 mV of its steady state: 11 clocks at typ
+and 7 at fast. At slow the late residues are off the ideal transfer, because the ringamps
+oscillate, so the bench gives no figure there.
 
 ![Wake-up at typ](wakeup.png)
 
 ## Power
 
-POWER_SENTENCE
+| condition | figure | bench |
+|---|---|---|
+| running at typ, 1.2 V, 27 C, 16 conversions of a near full-scale sine | 0.343 mW | power |
+| asleep at fast, 1.32 V, 85 C, clock stopped, sequencer included | 2.12 uA | powerdown |
+
+The sleep current includes about 1 pA a node from the simulator's 1 Tohm shunt (rshunt), which
+the floating gate nodes of the comparators' threshold networks need at slow.
 
 ## Curves
 
