@@ -35,12 +35,12 @@ def references(records):
 
 def fit_stage(with_sampling):
     sizes = blocks.capacitor_sizes()
-    fit_records = blocks.records(blocks.run("mdac.sp", "mdac", sizes), "fit", fit.MIN_FIT_LEVELS)
+    fit_records = blocks.records(blocks.run("mdac.sp", "mdac"), "fit", fit.MIN_FIT_LEVELS)
     threshold_records = blocks.records(blocks.run("thresholds.sp", "thresholds"), "threshold")
     extra = {}
     if with_sampling:
         extra["capacitor_records"] = blocks.records(blocks.run("capacitors.sp", "capacitors", sizes), "capacitor", 2)
-        extra["ron_records"] = blocks.records(blocks.run("sampling.sp", "sampling"), "ron", 10)
+        extra["ron_records"] = blocks.records(blocks.run("sampling.sp", "sampling", sizes), "ron", 10)
         extra["noise_records"] = blocks.records(blocks.run("noise.sp", "noise", sizes), "noise", 2)
     refp, refn, vcm = references(fit_records)
     stage = fit.build(fit_records, threshold_records, refp, refn, vcm, corner_temperature(), **extra)

@@ -55,6 +55,31 @@ def capacitor_sizes(files=None):
     return sizes
 
 
+def forced_core(path=STAGE_CORE):
+    """stage_core with its decisions QH and QBL as leading ports, driven by the bench.
+
+    The comparators stay, with the same input load and kick, and their decision outputs go
+    to nets of their own (QH_FREE, QBL_FREE).
+    """
+    text = Path(path).read_text()
+    header = re.compile(r"^\.subckt\s+stage_core\b", re.M | re.I)
+    footer = re.compile(r"^\.ends\s+stage_core\b", re.M | re.I)
+    if len(header.findall(text)) != 1 or len(footer.findall(text)) != 1:
+        raise SimulationError(f"{path} has no single stage_core subcircuit")
+    text = footer.sub(".ends stage_core_forced", header.sub(".subckt stage_core_forced QH QBL", text))
+    lines = text.splitlines()
+    for instance, index, net in (("xcmp_high", 10, "QH"), ("xcmp_low", 11, "QBL")):
+        found = [number for number, line in enumerate(lines) if line.lower().split()[:1] == [instance]]
+        if len(found) != 1:
+            raise SimulationError(f"{path} has {len(found)} instances {instance}, one expected")
+        fields = lines[found[0]].split()
+        if len(fields) < 15 or fields[-1].lower() != "strongarm" or fields[index] != net:
+            raise SimulationError(f"{fields[0]} in {path} does not drive {net} as a strongarm output")
+        fields[index] = net + "_FREE"
+        lines[found[0]] = " ".join(fields)
+    return "\n".join(lines) + "\n"
+
+
 def defined_subcircuits(text):
     return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
 
@@ -102,6 +127,8 @@ def run(deck, name, parameters=None):
     library = pdk / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     (folder / "kit_cells.spice").write_text(kit_cells(missing, library) if missing else "\n")
 
+    if "stage_core_forced" in body:
+        (folder / "stage_core_forced.spice").write_text(forced_core())
     lines = [title, f".include {header}", f".include {netlist}", ".include kit_cells.spice"]
     for key, value in (parameters or {}).items():
         lines.append(f".param {key}={value}")

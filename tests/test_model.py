@@ -206,3 +206,18 @@ def test_common_mode_residual_leaves_no_scatter():
         record["outp"] += shift
         record["outn"] += shift
     assert fit.scatter(fit.fit_sides(records)) < 0.1e-3
+
+
+def test_forced_core_takes_the_decisions_from_ports():
+    text = blocks.forced_core()
+    assert ".subckt stage_core_forced QH QBL VINP VINN" in text
+    assert ".ends stage_core_forced" in text
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("Xcmp_")}
+    assert lines["Xcmp_high"][10:12] == ["QH_FREE", "QBH"]
+    assert lines["Xcmp_low"][10:12] == ["QL", "QBL_FREE"]
+    assert any(line.startswith("Xdac_logic QH QBL PHI2D") for line in text.splitlines())
+
+
+def test_forced_core_needs_both_comparators():
+    with pytest.raises(SimulationError):
+        blocks.forced_core(CASES / "stage_core_one_comparator.spice")

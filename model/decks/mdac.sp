@@ -1,9 +1,11 @@
-Model fit: the MDAC with its ringamp pair, CMFB and next stage, decisions set by the bench
+Model fit: the stage core with its decisions set by the bench, and the next stage
 .include benches/lib/next_stage.spice
 .include benches/lib/references.spice
+.include benches/lib/core_controls.spice
+.include stage_core_forced.spice
 
-* Capacitor sizes (cs_p_w ... os_n_l) are the stage's own, which the model's runner reads
-* from circuits/stage_core.spice. Switch sizes follow that file too.
+* stage_core_forced is circuits/stage_core.spice with QH and QBL as ports, written into the
+* run folder by the model's runner. Its comparators still load and kick the inputs.
 
 * fit levels: differential input and forced decision, four residues in each segment
 * Level k is set 1 ns into the phi1 that starts at 300 + 50 k ns, after six clocks of start-up.
@@ -15,15 +17,10 @@ Model fit: the MDAC with its ringamp pair, CMFB and next stage, decisions set by
 Vdd VDD 0 {vdd}
 Vdd_next VDD_NEXT 0 {vdd}
 Xrefs VREFP VREFN VCM 0 references
-Xenable ENABLE VDD 0 sg13g2_tiehi
-Xpreset CM_PRESET VDD 0 sg13g2_tielo
-Xsleep SLEEP VDD 0 sg13g2_tielo
-Xcmp_rst CMP_RST VDD 0 sg13g2_tielo
+Xcontrols BIAS_EN AMP_EN CM_PRESET RST_N VDD 0 core_controls
 
 Vclk CLK_SOURCE 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
 Xclk CLK_SOURCE CLK 0 rsil w=2u l=13u
-Xclocks CLK ENABLE PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB PHI2D PHI2DB STROBE VDD 0
-+ clock_gen
 
 * inputs and decisions through 50 ohm, 1 ns edges
 Vinp INP_SOURCE 0 pwl(0 {vcm+lv0/2} {at(1)} {vcm+lv0/2} {at(1)+1n} {vcm+lv1/2}
@@ -66,66 +63,13 @@ Xinp INP_SOURCE VINP 0 rsil w=2u l=13u
 Xinn INN_SOURCE VINN 0 rsil w=2u l=13u
 Xqh QH_SOURCE QH 0 rsil w=2u l=13u
 Xqbl QBL_SOURCE QBL 0 rsil w=2u l=13u
-Xdecide QH QBL PHI2D ENABLE DH DL REFP_P_B REFN_P VCM_P REFP_N_B REFN_N VCM_N AMP_RUN VDD 0
-+ dac_logic
+Xdut QH QBL VINP VINN VREFP VREFN VCM CLK BIAS_EN AMP_EN CM_PRESET RST_N VOUTP VOUTN DH DL VDD 0
++ stage_core_forced
+Xload VOUTP VOUTN xdut.phi2 xdut.phi2b xdut.phi2e xdut.phi1 VREFP VREFN VCM VDD_NEXT 0 next_stage
+Cdh DH 0 5f
+Cdl DL 0 5f
 
-Xbias BIAS_PD VBN VBP VB1N VB1P VDD 0 ringamp_bias
-Xbias_pd BIAS_PD ENABLE VDD 0 sg13g2_inv_1
-
-* P side
-Xsample_p VINP CS_P CF_P PHI1 PHI1B VDD 0 bootstrap_switch
-Xcs_p SUM_P CS_P cap_cmim w={cs_p_w} l={cs_p_l}
-Xcf_p SUM_P CF_P cap_cmim w={cf_p_w} l={cf_p_l}
-Xreset_p SUM_P PHI1E VREFN 0 sg13_lv_nmos w=10u l=0.13u ng=2
-Xos_p SUM_P AMP_IN_P cap_cmim w={os_p_w} l={os_p_l}
-Xflip_pn CF_P PHI2 VOUTP 0 sg13_lv_nmos w=8u l=0.3u ng=2
-Xflip_pp CF_P PHI2B VOUTP VDD sg13_lv_pmos w=16u l=0.3u ng=4
-Xdac_pp CS_P REFP_P_B VREFP VDD sg13_lv_pmos w=8u l=0.13u ng=2
-Xdac_pn CS_P REFN_P VREFN 0 sg13_lv_nmos w=4u l=0.13u ng=1
-Xdac_pc VCM CS_P VCM_P VCM_P_B VDD 0 vcm_switch
-Xdac_pc_inv VCM_P_B VCM_P VDD 0 sg13g2_inv_1
-
-* N side
-Xsample_n VINN CS_N CF_N PHI1 PHI1B VDD 0 bootstrap_switch
-Xcs_n SUM_N CS_N cap_cmim w={cs_n_w} l={cs_n_l}
-Xcf_n SUM_N CF_N cap_cmim w={cf_n_w} l={cf_n_l}
-Xreset_n SUM_N PHI1E VREFN 0 sg13_lv_nmos w=10u l=0.13u ng=2
-Xos_n SUM_N AMP_IN_N cap_cmim w={os_n_w} l={os_n_l}
-Xflip_nn CF_N PHI2 VOUTN 0 sg13_lv_nmos w=8u l=0.3u ng=2
-Xflip_np CF_N PHI2B VOUTN VDD sg13_lv_pmos w=16u l=0.3u ng=4
-Xdac_np CS_N REFP_N_B VREFP VDD sg13_lv_pmos w=8u l=0.13u ng=2
-Xdac_nn CS_N REFN_N VREFN 0 sg13_lv_nmos w=4u l=0.13u ng=1
-Xdac_nc VCM CS_N VCM_N VCM_N_B VDD 0 vcm_switch
-Xdac_nc_inv VCM_N_B VCM_N VDD 0 sg13g2_inv_1
-
-Xamps AMP_IN_P AMP_IN_N VOUTP VOUTN PHI1 AMP_RUN SLEEP VCM VBN VBP VB1N VB1P VDD 0 ringamp_pair
-Xcmfb VOUTP VOUTN SUM_P SUM_N VCM PHI1 PHI1B PHI2 PHI2B CM_PRESET VDD 0 sc_cmfb
-
-* the comparators' tracking inputs, which the stage's own comparators put on VINP and VINN
-Xcmp_high VINP VINN VREFP VREFN VCM PHI1E PHI1 STROBE CMP_RST QXH QXBH VDD 0 strongarm
-Xcmp_low VINP VINN VREFN VREFP VCM PHI1E PHI1 STROBE CMP_RST QXL QXBL VDD 0 strongarm
-
-Xload VOUTP VOUTN PHI2 PHI2B PHI2E PHI1 VREFP VREFN VCM VDD_NEXT 0 next_stage
-
-* estimated wire loads, as in the stage
-Xw_sum_p SUM_P 0 cparasitic c=8f
-Xw_sum_n SUM_N 0 cparasitic c=8f
-Xw_out_p VOUTP 0 cparasitic c=15f
-Xw_out_n VOUTN 0 cparasitic c=15f
-Xw_cs_p CS_P 0 cparasitic c=10f
-Xw_cs_n CS_N 0 cparasitic c=10f
-Xw_vbn VBN 0 cparasitic c=20f
-Xw_vbp VBP 0 cparasitic c=20f
-Xw_vb1n VB1N 0 cparasitic c=20f
-Xw_vb1p VB1P 0 cparasitic c=20f
-Xw_phi1 PHI1 0 cparasitic c=30f
-Xw_phi1e PHI1E 0 cparasitic c=30f
-Xw_phi2 PHI2 0 cparasitic c=30f
-Xw_phi2d PHI2D 0 cparasitic c=30f
-Xw_run AMP_RUN 0 cparasitic c=20f
-Xw_strobe STROBE 0 cparasitic c=20f
-
-.save v(VDD) v(VREFP) v(VREFN) v(VCM) v(VINP) v(VINN) v(DH) v(DL) v(PHI1E) v(PHI2E)
+.save v(VDD) v(VREFP) v(VREFN) v(VCM) v(VINP) v(VINN) v(DH) v(DL) v(xdut.phi1e) v(xdut.phi2e)
 + v(xload.cs_p) v(xload.sum_p) v(xload.cs_n) v(xload.sum_n)
 
 .control
@@ -136,9 +80,9 @@ let half = v(VDD)[0] / 2
 let level = 0
 while level < 12
   let start = (300 + 50 * level + 5) * 1e-9
-  meas tran t_sample when v(PHI1E)=$&half fall=1 from=$&start
+  meas tran t_sample when v(xdut.phi1e)=$&half fall=1 from=$&start
   let start = t_sample + 5e-9
-  meas tran t_hold when v(PHI2E)=$&half fall=1 from=$&start
+  meas tran t_hold when v(xdut.phi2e)=$&half fall=1 from=$&start
   let t_read = t_hold + 0.15e-9
   meas tran m_inp find v(VINP) at=$&t_sample
   meas tran m_inn find v(VINN) at=$&t_sample

@@ -1,4 +1,5 @@
 Model parameters: on-resistance of the bootstrapped sampling switch over the input range
+* The plates are the stage's own Cs and Cf, sized from circuits/stage_core.spice by the runner.
 
 Vdd VDD 0 {vdd}
 Vddclk VDDCLK 0 {vdd}
@@ -18,8 +19,8 @@ Xin IN_SOURCE IN 0 rsil w=2u l=13u
 Xdut IN OUTS OUTF PHI1 PHI1B VDD 0 bootstrap_switch
 Vprobe_s OUTS LOADS 0
 Vprobe_f OUTF LOADF 0
-Xcs LOADS 0 cap_cmim w=16.33u l=16.33u
-Xcf LOADF 0 cap_cmim w=16.33u l=16.33u
+Xcs LOADS 0 cap_cmim w={cs_p_w} l={cs_p_l}
+Xcf LOADF 0 cap_cmim w={cf_p_w} l={cf_p_l}
 
 .option method=gear reltol=1e-4
 .save v(IN) v(OUTS) v(OUTF) i(vprobe_s) i(vprobe_f)

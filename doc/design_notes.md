@@ -272,8 +272,10 @@ ideal sources stand in only for the bench's phases and loop break.
 
 The model (model/) solves each side's flip-around charge balance,
 vout = v + (Cs/Cf) (v - vdac) + error(vout), where error(vout) is a quadratic in the side's
-output fitted together with Cs/Cf to twelve levels of the MDAC fit deck (model/decks/mdac.sp,
-four residues a segment, decisions forced). What the fit leaves in the differential residue is
+output fitted together with Cs/Cf to twelve conversions of the fit deck (model/decks/mdac.sp,
+four residues a segment). That deck simulates the stage core itself, with the two decision nets
+driven from the bench: the runner writes stage_core_forced from circuits/stage_core.spice, with
+QH and QBL as ports and the comparators' decision outputs on nets of their own. What the fit leaves in the differential residue is
 kept as a random term, the scatter of the ringamps' stops in their dead zones. Sampling kT/C comes
 from the measured Cs + Cf, the noise frozen on C_OS from .noise in the auto-zero state (an
 estimate, since ngspice has no periodic noise analysis) times (Cs + Cf + Cinj)/Cf, the bottom
@@ -305,6 +307,11 @@ core at 16 levels that no fit uses. The spectrum bench runs a 4096-point coheren
    (2 mV, far inside the 200 mV of redundancy), about 65 s a run.
 7. ngspice refused the noise analysis ("ac input not found") until the input source had an AC
    value.
+8. The first fit deck carried its own copy of the stage's sampling network, DAC, switches, CMFB
+   connection and wire loads, beside circuits/stage_core.spice and
+   benches/lib/pair_flip_around.spice, so only the capacitor sizes followed the stage. It now
+   simulates stage_core with the decisions cut loose as described above, so every edit to the
+   stage reaches the model's fit.
 
 ## Sequencer bench and flow
 

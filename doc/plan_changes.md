@@ -88,14 +88,13 @@ PHI2E.
 The plan takes the ringamp's static transfer from the closed-loop DC transfer bench and its
 settling from the step response. On the first cut the transfer bench runs over 30 minutes at slow,
 where the limit cycle sets the time step, and a fault reruns the spectrum row at every corner and
-sample. The model therefore takes both from one MDAC fit deck (model/decks/mdac.sp) at the
-stage's own timing: twelve conversions with forced decisions, four residues a segment, in the
-stage's sampling network with the ringamp pair, the CMFB, the comparators' input load and the
-next stage. Each side is fitted as vout = v + (Cs/Cf) (v - vdac) + error(vout), so the error at
+sample. The model therefore takes both from one fit deck (model/decks/mdac.sp) at the stage's
+own timing: twelve conversions of the stage core itself with its decisions forced from the bench,
+four residues a segment, with the next stage as load. Each side is fitted as vout = v + (Cs/Cf) (v - vdac) + error(vout), so the error at
 the end of amplification holds the finite and output-dependent gain and the settling from VCM
-together. What the fit leaves in the differential residue is drawn as a random term. The
-capacitor sizes of that deck, and of the noise and capacitor decks, are read from
-circuits/stage_core.spice, so a sizing change there reaches the model.
+together. What the fit leaves in the differential residue is drawn as a random term. The fit
+deck's netlist is derived from circuits/stage_core.spice, and the capacitor, sampling and noise
+decks read their capacitor sizes from it, so a change there reaches the model.
 
 The frozen auto-zero noise is taken from .noise with the ringamps in auto-zero and the summing
 nodes reset. The ringamp's noise during amplification is left out, because a ringamp that has
