@@ -62,9 +62,9 @@ listed in signoff/pending with its reason.
 | cm_loop (cmfb bench) | 10 mV | 9.47 | 30.2 | 10.55 | missed at slow and fast |
 | bias_startup (startup bench) | 200 ns | 64 | 75 | 58 | met |
 | pair_settling (pair_step bench, extracted pair alone) | 1 mV | 325.5 | 239.3 | 14.0 | missed |
-| sndr (spectrum bench, model, worst of 5 samples) | 58 dB min | 51.8 | 26.0 | 57.7 | missed |
-| sfdr, stretch (spectrum bench, model, worst of 5 samples) | 70 dB min | 57.3 | 39.9 | 70.5 | missed at typ and slow |
-| model_agreement (model bench, model against the schematic stage core) | 0.25 mV | 2.70 | 33.6 | 0.35 | missed |
+| sndr (spectrum bench, model, worst of 5 samples) | 58 dB min | 50.2 | 25.9 | 56.3 | missed |
+| sfdr, stretch (spectrum bench, model, worst of 5 samples) | 70 dB min | 58.3 | 43.6 | 69.4 | missed |
+| model_agreement (model bench, model against the schematic stage core) | 0.25 mV | 2.67 | 37.3 | 0.48 | missed |
 | logic_bench (logic bench, failed checks, RTL and gates) | 0 | 0 | | | met |
 | logic_reset (logic bench, unknown outputs after reset in Icarus) | 0 | 0 | | | met |
 | flow_violations (flow bench, routed sequencer) | 0 | 0 | | | met |
@@ -82,12 +82,12 @@ that need it stand in signoff/pending. The cm_loop figure at fast went from 6.6 
 cut to 10.55 mV here: it moved with the later PHI2D and the CMFB amplifier, and every variant that
 brought it back made the typical wake-up check fail (design note 19 of the ringamp).
 
-The model solves each side's flip-around charge balance with a residual fitted on twelve forced
-conversions of the MDAC with its ringamp pair, and draws what that fit leaves in the differential
+The model solves each side's flip-around charge balance with a residual fitted on twelve
+conversions of the stage core with its decisions forced from the bench, and draws what that fit leaves in the differential
 residue as a random term (doc/design_notes.md, stage model). That term is the first-cut ringamp's
-scattered stops: 1.4 to 2.1 mV rms of residue at typ and 0.6 to 0.9 mV at fast, against the 0.45 mV
-of an ideal 10-bit quantiser input-referred. It is why the SNDR reaches only 51.8 dB at typ and
-57.7 dB at fast, and why the model agrees with the transistors within 2.70 mV at typ and 0.35 mV
+scattered stops: 1.5 to 2.7 mV rms of residue at typ and 0.4 to 1.1 mV at fast, against the 0.45 mV
+of an ideal 10-bit quantiser input-referred. It is why the SNDR reaches only 50.2 dB at typ and
+56.3 dB at fast, and why the model agrees with the transistors within 2.67 mV at typ and 0.48 mV
 at fast but not within 0.25 mV. At slow the fit follows a limit cycle. The sequencer meets its
 rows: 12837 checks on the RTL and as many on the synthesised gates with no failure, no unknown
 output after reset, and the routed block with no violation and 8.88 ns of setup and 0.129 ns of
@@ -111,12 +111,12 @@ the same benches):
 | sampling switch Ron, both devices | 15.6 ohm | 21.3 ohm | 14.1 ohm | bootstrap |
 | largest voltage across a boost-circuit device | 1.31 V | 1.20 V | 1.42 V | bootstrap |
 | ringamp pair layout: area, wiring (extracted) | 4831 um2, 465 fF | | | signoff run signoff/ringamp_pair.toml |
-| model: fitted Cs/Cf, P and N sides (Cs = Cf drawn) | 1.0029, 1.0015 | 0.967, 0.978 (limit cycle) | 0.9987, 1.0015 | model, MDAC fit deck |
-| model: scatter left in the differential residue, rms | 1.80 mV | 48.2 mV | 0.64 mV | model, MDAC fit deck |
-| model: noise frozen on C_OS, rms, from .noise (estimate) | 122 uV | 97 uV | 145 uV | model, noise deck |
-| model: Cs + Cf per side, kT/C sampled on it | 805 fF | 885 fF | 725 fF | model, capacitor deck |
-| model: comparator thresholds, delay from PHI1E to PHI1 | +201 / -197 mV, 0.46 ns | +201 / -187 mV, 0.73 ns | +201 / -199 mV, 0.33 ns | model, threshold deck |
-| time of one whole-stage clock (DR-11) | 11.6 s (291 s for 25 clocks) | 13.2 s | 12.1 s | stage bench in the clean-clone run, one ngspice thread, wall clock (`make cputime` runs it alone) |
+| model: fitted Cs/Cf, P and N sides (Cs = Cf drawn) | 0.9997, 1.0033 | 0.969, 0.986 (limit cycle) | 0.9990, 1.0020 | model bench, fit deck |
+| model: scatter left in the differential residue, rms | 2.02 mV | 50.2 mV | 0.91 mV | model bench, fit deck |
+| model: noise frozen on C_OS, rms, from .noise (estimate) | 122 uV | 97 uV | 145 uV | spectrum bench sample 1, noise deck |
+| model: Cs + Cf per side, kT/C sampled on it | 805 fF | 885 fF | 725 fF | spectrum bench sample 1, capacitor deck |
+| model: comparator thresholds, delay from PHI1E to PHI1 | +201 / -197 mV, 0.46 ns | +201 / -187 mV, 0.73 ns | +201 / -199 mV, 0.33 ns | model bench, threshold deck |
+| time of one whole-stage clock (DR-11) | 12.2 s (305 s for 25 clocks) | 13.4 s | 12.0 s | stage bench in the clean-clone run, one ngspice thread, wall clock (`make cputime` runs it alone) |
 
 The loop-gain and transfer figures marked first cut were taken with the VBP stack's upper diode
 at 8 um, before it went to 12 um, and the quiescent currents with the committed 12 um. They are
@@ -149,27 +149,27 @@ runs its decks one after another), from their run folders, with eight runs at a 
 
 | bench | runs | seconds a run |
 |---|---|---|
-| wakeup | 3 | 524 to 601 |
-| model (MDAC fit, thresholds, 16-level stage core) | 3 | 467 to 521 |
-| linearity | 3 corners and 8 samples at slow | 344 to 450 |
-| power | 1 | 424 |
-| spectrum (capacitors, MDAC fit, thresholds, Ron, noise, model) | 3 corners x 5 samples | 247 to 352 |
-| stage | 3 | 291 to 329 |
-| cmfb | 3 | 248 to 302 |
-| stability | 3 | 144 to 266 |
-| settling | 3 | 129 to 226 |
-| powerdown | 1 | 121 |
+| model (fit deck, thresholds, 16-level stage core) | 3 | 467 to 537 |
+| wakeup | 3 | 406 to 478 |
+| linearity | 3 corners and 8 samples at slow | 346 to 420 |
+| power | 1 | 354 |
+| stage | 3 | 300 to 334 |
+| cmfb | 3 | 220 to 300 |
+| spectrum (capacitors, fit deck, thresholds, Ron, noise, model) | 3 corners x 5 samples | 202 to 278 |
+| stability | 3 | 107 to 208 |
+| settling | 3 | 115 to 194 |
+| powerdown | 1 | 99 |
 | flow (stock OpenROAD flow on 2 cores, then STA at slow and fast) | 1 | 63 |
-| startup | 3 | 15 |
-| logic | 1 | 2 |
-| pair_step, extracted | 3 | 131 to 177 |
+| startup | 3 | 9 to 12 |
+| logic | 1 | under 1 |
+| pair_step, extracted | 3 | 120 to 183 |
 
-`bash .ci/run` took 45 minutes: the stage's rows 2237 s and its three faults 276 s, the pair's
+`bash .ci/run` took 40 minutes: the stage's rows 1969 s and its three faults 211 s, the pair's
 configuration with DRC, LVS, extraction and its fault about 4 minutes. That is over the 30
 minutes aimed at and within the 60 the project accepts. The excess is the model's benches: the
-fifteen spectrum runs and three model runs add about 100 thread-minutes, because each one fits the
-model again on its own MDAC deck at its corner and sample (benches share no results). The
-eleven linearity runs and the three wake-up runs still set the critical path.
+fifteen spectrum runs and three model runs add about 85 thread-minutes, because each one fits the
+model again on its own fit deck at its corner and sample (benches share no results). The three
+model runs, the eleven linearity runs and the three wake-up runs set the critical path.
 
 ## Tools
 

@@ -31,12 +31,12 @@ estimated wire loads, "extracted" one of the drawn pair with its extracted capac
 | supply_power | 1.2 mW | 0.343 | | | schematic | met |
 | powerdown_current, clock stopped | 5 uA | | | 2.12 | schematic | met |
 | wakeup | 16 clocks | 11 | no value | 7 | schematic | open |
-| sndr, worst of 5 samples | 58 dB min | 51.8 | 26.0 | 57.7 | model | open |
-| sfdr, worst of 5 samples (stretch) | 70 dB min | 57.3 | 39.9 | 70.5 | model | open |
+| sndr, worst of 5 samples | 58 dB min | 50.2 | 25.9 | 56.3 | model | open |
+| sfdr, worst of 5 samples (stretch) | 70 dB min | 58.3 | 43.6 | 69.4 | model | open |
 | ringamp_stability | 0.1 mV | 0.020 | 93.0 | 0.91 | schematic | open |
 | cm_loop | 10 mV | 9.47 | 30.2 | 10.55 | schematic | open |
 | bias_startup | 200 ns | 64 | 75 | 58 | schematic | met |
-| model_agreement at 16 levels | 0.25 mV | 2.70 | 33.6 | 0.35 | model and schematic | open |
+| model_agreement at 16 levels | 0.25 mV | 2.67 | 37.3 | 0.48 | model and schematic | open |
 | logic_bench, failed checks | 0 | 0 | | | RTL and gate netlist | met |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL and gate netlist | met |
 | flow_violations | 0 | 0 | | | routed sequencer | met |

@@ -292,17 +292,19 @@ core at 16 levels that no fit uses. The spectrum bench runs a 4096-point coheren
 2. Each side's fit leaves 1.3 to 1.8 mV rms, but at fast most of it is common mode, which the
    residue never sees. Drawn per side it put the worst spectrum sample at 52.7 dB at fast. The
    random term now comes from the differential residue (0.6 to 0.9 mV at fast, 1.4 to 2.1 mV at
-   typ), which gives 57.8 dB at fast, recomputed from the same block records.
+   typ), which gives 57.8 dB at fast, recomputed from the same block records of the first fit
+   deck (note 8).
 3. A cubic error polynomial over twelve levels follows the scatter as much as the ringamp's gain.
    Degrees 1 to 3 gave 2.4 to 2.7 mV of agreement at typ and 0.31 to 0.36 mV at fast on the same
    records, so the quadratic is kept for the output-dependent gain.
 4. At typ the fitted Cs/Cf is 1.001 to 1.004 with equal capacitors. It takes up the part of the
    ringamps' error that follows the decision, and the fit noise from the scatter. Holding it at
    1.000 changed the agreement by less than 0.5 mV, so the fitted value is kept.
-5. The agreement at fast (0.35 mV) has a pattern with the decision (+0.3 mV for D = -1, near zero
-   for D = 0, -0.2 mV for D = +1), the size of the fitted ratio's uncertainty with the scatter of
-   twelve levels. At typ the difference is the scatter itself (2.5 mV at one level), and at slow
-   the limit cycle. The agreement row stays open with the ringamp.
+5. The agreement at fast (0.48 mV in the clean-clone run) has a pattern with the decision (+0.3 to
+   +0.5 mV for D = -1, near zero for D = 0, -0.2 to -0.4 mV for D = +1), the size of the fitted
+   ratio's uncertainty with the scatter of twelve levels. At typ the difference is the scatter
+   itself (2.67 mV at one level), and at slow the limit cycle (37.3 mV). The agreement row stays
+   open with the ringamp.
 6. The threshold search took 119 s with nine halvings of 105 ns runs. It now halves six times
    (2 mV, far inside the 200 mV of redundancy), about 65 s a run.
 7. ngspice refused the noise analysis ("ac input not found") until the input source had an AC
@@ -311,7 +313,9 @@ core at 16 levels that no fit uses. The spectrum bench runs a 4096-point coheren
    connection and wire loads, beside circuits/stage_core.spice and
    benches/lib/pair_flip_around.spice, so only the capacitor sizes followed the stage. It now
    simulates stage_core with the decisions cut loose as described above, so every edit to the
-   stage reaches the model's fit.
+   stage reaches the model's fit. In the clean-clone run this moved the agreement at fast from
+   0.35 to 0.48 mV and the worst SNDR at typ from 51.8 to 50.2 dB. Which difference between the
+   two netlists moved them was not isolated.
 
 ## Sequencer bench and flow
 
