@@ -1,4 +1,4 @@
-Residue stage core: settling of +0.4 V and -0.4 V residues against a ten times longer amplification
+Residue stage core: settling of 0.4 V and 0.8 V residues of both signs against a ten times longer amplification
 .include circuits/stage_core.spice
 .include benches/lib/next_stage.spice
 .include benches/lib/references.spice
@@ -9,16 +9,21 @@ Vdd_next VDD_NEXT 0 {vdd}
 Xrefs VREFP VREFN VCM 0 references
 Xcontrols BIAS_EN AMP_EN CM_PRESET RST_N VDD 0 core_controls
 
-* clock: ten periods, a 250 ns phi2, three periods, a 250 ns phi2
-* Normal conversions are read at 450 ns and 825 ns, long ones at 725 ns and 1100 ns.
+* clock: ten periods, then four times a 250 ns phi2 after three periods
+* Normal conversions end at 450, 825, 1200 and 1575 ns, long ones 275 ns after each.
 Vclk_a CLK_A 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n 10)
 Vclk_b CLK_B CLK_A pulse(0 {vdd} 725n 100p 100p 24.9n 50n 3)
-Vclk_c CLK_SOURCE CLK_B pulse(0 {vdd} 1100n 100p 100p 24.9n 50n 1)
+Vclk_c CLK_C CLK_B pulse(0 {vdd} 1100n 100p 100p 24.9n 50n 3)
+Vclk_d CLK_D CLK_C pulse(0 {vdd} 1475n 100p 100p 24.9n 50n 3)
+Vclk_e CLK_SOURCE CLK_D pulse(0 {vdd} 1850n 100p 100p 24.9n 50n 1)
 Xclk CLK_SOURCE CLK 0 rsil w=2u l=13u
 
-* +0.6 V (D = +1, residue +0.4 V), then -0.6 V (D = -1, residue -0.4 V) from 726 ns
-Vinp INP_SOURCE 0 pwl(0 {vcm+0.3} 725n {vcm+0.3} 726n {vcm-0.3})
-Vinn INN_SOURCE 0 pwl(0 {vcm-0.3} 725n {vcm-0.3} 726n {vcm+0.3})
+* differential inputs and residues: +0.6 V (D = +1, +0.4 V), -0.6 V (D = -1, -0.4 V) from 726 ns,
+* +0.8 V (D = +1, +0.8 V) from 1101 ns and -0.8 V (D = -1, -0.8 V) from 1476 ns
+Vinp INP_SOURCE 0 pwl(0 {vcm+0.3} 725n {vcm+0.3} 726n {vcm-0.3} 1100n {vcm-0.3} 1101n {vcm+0.4}
++ 1475n {vcm+0.4} 1476n {vcm-0.4})
+Vinn INN_SOURCE 0 pwl(0 {vcm-0.3} 725n {vcm-0.3} 726n {vcm+0.3} 1100n {vcm+0.3} 1101n {vcm-0.4}
++ 1475n {vcm-0.4} 1476n {vcm+0.4})
 Xinp INP_SOURCE VINP 0 rsil w=2u l=13u
 Xinn INN_SOURCE VINN 0 rsil w=2u l=13u
 
@@ -31,18 +36,22 @@ Cdl DL 0 5f
 .save v(VDD) v(xdut.phi2e) v(xload.cs_p) v(xload.sum_p) v(xload.cs_n) v(xload.sum_n) v(VOUTP) v(VOUTN)
 
 .control
-tran 1n 1105n
+tran 1n 1855n
 let held_p = v(xload.cs_p) - v(xload.sum_p)
 let held_n = v(xload.cs_n) - v(xload.sum_n)
 let half = v(VDD)[0] / 2
-let reads = vector(4)
-let edges = vector(4)
+let reads = vector(8)
+let edges = vector(8)
 let edges[0] = 445e-9
 let edges[1] = 720e-9
 let edges[2] = 820e-9
 let edges[3] = 1095e-9
+let edges[4] = 1195e-9
+let edges[5] = 1470e-9
+let edges[6] = 1570e-9
+let edges[7] = 1845e-9
 let index = 0
-while index < 4
+while index < 8
   let start = edges[index]
   meas tran t_hold when v(xdut.phi2e)=$&half fall=1 from=$&start
   let t_read = t_hold + 0.15e-9
@@ -57,6 +66,12 @@ echo "settle: sign=1 normal=$&normal long=$&long"
 let normal = reads[2]
 let long = reads[3]
 echo "settle: sign=-1 normal=$&normal long=$&long"
+let normal = reads[4]
+let long = reads[5]
+echo "settle_full: sign=1 normal=$&normal long=$&long"
+let normal = reads[6]
+let long = reads[7]
+echo "settle_full: sign=-1 normal=$&normal long=$&long"
 
 * output waveform for the datasheet
 let vout_diff = v(VOUTP) - v(VOUTN)

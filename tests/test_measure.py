@@ -124,6 +124,26 @@ def test_settling_takes_the_worst_sign(order):
     assert measure.settling_error_mv(records(lines, "settle")) == pytest.approx(0.7, rel=1e-6)
 
 
+SETTLE_LINES = ["settle: sign=1 normal=0.4001 long=0.4", "settle: sign=-1 normal=-0.4 long=-0.4002",
+                "settle_full: sign=1 normal=0.7994 long=0.8", "settle_full: sign=-1 normal=-0.8 long=-0.8003"]
+
+
+def test_settling_full_prints_both_figures(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(SETTLE_LINES) + "\n")
+    assert measure.main(["settling_full", str(log)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["error_mv"]) == pytest.approx(0.2, rel=1e-6)
+    assert float(printed["full_swing_mv"]) == pytest.approx(0.6, rel=1e-6)
+
+
+def test_settling_full_needs_its_records(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(SETTLE_LINES[:2]) + "\n")
+    assert measure.main(["settling_full", str(log)]) == 1
+    assert capsys.readouterr().out == ""
+
+
 def test_settling_needs_both_signs():
     with pytest.raises(measure.RecordError):
         measure.settling_error_mv(records(["settle: sign=1 normal=0.4 long=0.4"], "settle"))

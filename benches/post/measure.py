@@ -202,12 +202,14 @@ def wakeup_clocks(records, tolerance=1e-3, function_limit=1.6e-3, tail=3):
 
 
 FIGURES = {
-    "stage": ("sample", "error_mv", stage_error_mv),
-    "linearity": ("sample", "inl_mv", inl_mv),
-    "settling": ("settle", "error_mv", settling_error_mv),
-    "stability": ("ripple", "ripple_mv", ripple_mv),
-    "cmfb": ("cm", "cm_error_mv", cm_error_mv),
-    "wakeup": ("wake", "clocks", wakeup_clocks),
+    "stage": [("sample", "error_mv", stage_error_mv)],
+    "linearity": [("sample", "inl_mv", inl_mv)],
+    "settling": [("settle", "error_mv", settling_error_mv)],
+    "settling_full": [("settle", "error_mv", settling_error_mv),
+                      ("settle_full", "full_swing_mv", settling_error_mv)],
+    "stability": [("ripple", "ripple_mv", ripple_mv)],
+    "cmfb": [("cm", "cm_error_mv", cm_error_mv)],
+    "wakeup": [("wake", "clocks", wakeup_clocks)],
 }
 
 
@@ -216,15 +218,16 @@ def main(argv=None):
     if not argv or argv[0] not in FIGURES:
         print(f"usage: measure.py {{{'|'.join(FIGURES)}}} [run.log]", file=sys.stderr)
         return 2
-    tag, name, figure = FIGURES[argv[0]]
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
     try:
         with open(path) as handle:
-            value = figure(read_records(handle.readlines(), tag))
+            lines = handle.readlines()
+        values = [(name, figure(read_records(lines, tag))) for tag, name, figure in FIGURES[argv[0]]]
     except (OSError, RecordError) as error:
         print(f"measure.py {argv[0]}: {error}", file=sys.stderr)
         return 1
-    print(f"{name} = {value:.6g}")
+    for name, value in values:
+        print(f"{name} = {value:.6g}")
     return 0
 
 
