@@ -35,10 +35,18 @@ build/wake_sequencer.spice: build/wake_sequencer.json scripts/netlist_to_spice.p
 		--top wake_sequencer --output $@
 
 # drawn ringamp pair
-layout: build/gds/ringamp_pair.gds
+layout: build/gds/ringamp_pair.gds build/lvs/ringamp_pair.spice build/lvs/ringamp.spice
 
+# LVS view: the schematic without its estimated wire loads, which the layout draws as real wires
+build/lvs/%.spice: circuits/%.spice
+	@mkdir -p build/lvs
+	grep -v -w cparasitic $< > $@
+
+# KLayout exits 0 when the script stops with an error, so a missing GDS is the failure.
 build/gds/ringamp_pair.gds: layout/ringamp_pair.py circuits/ringamp.spice circuits/ringamp_pair.spice | build/deps.stamp
+	rm -f $@
 	$(KLAYOUT) -r layout/ringamp_pair.py -rd out=$@
+	test -s $@
 
 layout-png: build/gds/ringamp_pair.gds
 	$(KLAYOUT) -r layout/ringamp_pair_png.py -rd gds=$< -rd png=doc/ringamp_pair_layout.png

@@ -9,7 +9,10 @@ Vdd_next VDD_NEXT 0 {vdd}
 Xrefs VREFP VREFN VCM 0 references
 Xcontrols BIAS_EN AMP_EN CM_PRESET RST_N VDD 0 core_controls
 
-Vclk CLK_SOURCE 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
+* The clock is high at t = 0, so the operating point is solved in phi1, where the ringamps'
+* coupled gates are tied to VB1N; between the phases they have no DC path.
+Vclk CLK_SOURCE CLK_START pulse(0 {vdd} 0 100p 100p 24.9n 50n)
+Vclk_start CLK_START 0 pwl(0 {vdd} 100p 0)
 Xclk CLK_SOURCE CLK 0 rsil w=2u l=13u
 
 * differential input cycling through -0.5, +0.05 and +0.6 V, so D changes every conversion

@@ -21,24 +21,27 @@ Xtie_lo SLEEP VDD 0 sg13g2_tielo
 
 * clock: ten periods, a 250 ns phi2, three periods, a 250 ns phi2
 * Normal conversions are read at 450 ns and 825 ns, long ones at 725 ns and 1100 ns.
-Vclk_a CLK_A 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n 10)
+* The clock is high at t = 0, so the operating point is solved in phi1, where the ringamps'
+* coupled gates are tied to VB1N; between the phases they have no DC path.
+Vclk_a CLK_A CLK_START pulse(0 {vdd} 0 100p 100p 24.9n 50n 10)
+Vclk_start CLK_START 0 pwl(0 {vdd} 100p 0)
 Vclk_b CLK_B CLK_A pulse(0 {vdd} 725n 100p 100p 24.9n 50n 3)
 Vclk_c CLK_SOURCE CLK_B pulse(0 {vdd} 1100n 100p 100p 24.9n 50n 1)
 Xclk CLK_SOURCE CLK 0 rsil w=2u l=13u
 Xclocks CLK ENABLE PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB PHI2D PHI2DB STROBE VDD 0
 + clock_gen
 
-* decisions from the bench, changing with the input at 726 ns
-Vqh QH_SOURCE 0 pwl(0 {vdd} 725n {vdd} 725.1n 0)
-Vqbl QBL_SOURCE 0 pwl(0 0 725n 0 725.1n {vdd})
+* decisions from the bench, changing with the input 2 ns into the phi1 at 725 ns
+Vqh QH_SOURCE 0 pwl(0 {vdd} 727n {vdd} 727.1n 0)
+Vqbl QBL_SOURCE 0 pwl(0 0 727n 0 727.1n {vdd})
 Xqh QH_SOURCE QH 0 rsil w=2u l=13u
 Xqbl QBL_SOURCE QBL 0 rsil w=2u l=13u
 Xdac_logic QH QBL PHI2D ENABLE DH DL REFP_P_B REFN_P VCM_P REFP_N_B REFN_N VCM_N AMP_RUN VDD 0
 + dac_logic
 
 * inputs
-Vinp INP_SOURCE 0 pwl(0 {vcm+vin_side} 725n {vcm+vin_side} 726n {vcm-vin_side})
-Vinn INN_SOURCE 0 pwl(0 {vcm-vin_side} 725n {vcm-vin_side} 726n {vcm+vin_side})
+Vinp INP_SOURCE 0 pwl(0 {vcm+vin_side} 727n {vcm+vin_side} 728n {vcm-vin_side})
+Vinn INN_SOURCE 0 pwl(0 {vcm-vin_side} 727n {vcm-vin_side} 728n {vcm+vin_side})
 Xinp INP_SOURCE VINP 0 rsil w=2u l=13u
 Xinn INN_SOURCE VINN 0 rsil w=2u l=13u
 

@@ -10,7 +10,10 @@ Vdd_next VDD_NEXT 0 {vdd}
 Xrefs VREFP VREFN VCM 0 references
 
 * ten clocks, then none: the last edge (falling, 475 ns) comes before SLEEP rises at 480 ns
-Vclk CLK_SOURCE 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n 10)
+* The clock is high at t = 0, so the operating point is solved in phi1, where the ringamps'
+* coupled gates are tied to VB1N; between the phases they have no DC path.
+Vclk CLK_SOURCE CLK_START pulse(0 {vdd} 0 100p 100p 24.9n 50n 10)
+Vclk_start CLK_START 0 pwl(0 {vdd} 100p 0)
 Xclk CLK_SOURCE CLK 0 rsil w=2u l=13u
 Vsleep SLEEP_SOURCE 0 pwl(0 {vdd} 60n {vdd} 60.1n 0 480n 0 480.1n {vdd})
 Xsleep SLEEP_SOURCE SLEEP 0 rsil w=2u l=13u

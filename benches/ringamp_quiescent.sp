@@ -71,14 +71,14 @@ Cdh DH 0 5f
 Cdl DL 0 5f
 
 .control
-* output devices of both ringamps, and the bias generator's replicas of them, whose current
-* scaled by the ratio of W/L is the quiescent current it sets for the main devices
+* output devices of both ringamps, and the load copies of the bias generator's class-AB stacks,
+* whose current scaled by the ratio of W/L is the quiescent current the mirrors set
 set pmos_p = n.xflip.xpair.xampp.xo3p.nsg13_lv_pmos
 set nmos_p = n.xflip.xpair.xampp.xo3n.nsg13_lv_nmos
 set pmos_n = n.xflip.xpair.xampn.xo3p.nsg13_lv_pmos
 set nmos_n = n.xflip.xpair.xampn.xo3n.nsg13_lv_nmos
-set replica_p = n.xflip.xbias.xsp3.nsg13_lv_pmos
-set replica_n = n.xflip.xbias.xsn3.nsg13_lv_nmos
+set replica_p = n.xflip.xbias.xbphi.nsg13_lv_pmos
+set replica_n = n.xflip.xbias.xbnlo.nsg13_lv_nmos
 
 save v(VOUTP) v(VOUTN) v(VCM) @{$pmos_p}[ids] @{$nmos_p}[ids] @{$pmos_n}[ids] @{$nmos_n}[ids]
 save @{$replica_p}[ids] @{$replica_n}[ids]

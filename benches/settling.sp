@@ -11,19 +11,24 @@ Xcontrols BIAS_EN AMP_EN CM_PRESET RST_N VDD 0 core_controls
 
 * clock: ten periods, then four times a 250 ns phi2 after three periods
 * Normal conversions end at 450, 825, 1200 and 1575 ns, long ones 275 ns after each.
-Vclk_a CLK_A 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n 10)
+* The clock is high at t = 0, so the operating point is solved in phi1, where the ringamps'
+* coupled gates are tied to VB1N; between the phases they have no DC path.
+Vclk_a CLK_A CLK_START pulse(0 {vdd} 0 100p 100p 24.9n 50n 10)
+Vclk_start CLK_START 0 pwl(0 {vdd} 100p 0)
 Vclk_b CLK_B CLK_A pulse(0 {vdd} 725n 100p 100p 24.9n 50n 3)
 Vclk_c CLK_C CLK_B pulse(0 {vdd} 1100n 100p 100p 24.9n 50n 3)
 Vclk_d CLK_D CLK_C pulse(0 {vdd} 1475n 100p 100p 24.9n 50n 3)
 Vclk_e CLK_SOURCE CLK_D pulse(0 {vdd} 1850n 100p 100p 24.9n 50n 1)
 Xclk CLK_SOURCE CLK 0 rsil w=2u l=13u
 
-* differential inputs and residues: +0.6 V (D = +1, +0.4 V), -0.6 V (D = -1, -0.4 V) from 726 ns,
-* +0.8 V (D = +1, +0.8 V) from 1101 ns and -0.8 V (D = -1, -0.8 V) from 1476 ns
-Vinp INP_SOURCE 0 pwl(0 {vcm+0.3} 725n {vcm+0.3} 726n {vcm-0.3} 1100n {vcm-0.3} 1101n {vcm+0.4}
-+ 1475n {vcm+0.4} 1476n {vcm-0.4})
-Vinn INN_SOURCE 0 pwl(0 {vcm-0.3} 725n {vcm-0.3} 726n {vcm+0.3} 1100n {vcm+0.3} 1101n {vcm-0.4}
-+ 1475n {vcm-0.4} 1476n {vcm+0.4})
+* differential inputs and residues: +0.6 V (D = +1, +0.4 V), -0.6 V (D = -1, -0.4 V) from 728 ns,
+* +0.8 V (D = +1, +0.8 V) from 1103 ns and -0.8 V (D = -1, -0.8 V) from 1478 ns
+* Each input changes 2 ns into phi1, so its edge feeds no charge through the open sampling
+* switches while the long amplification before it is read.
+Vinp INP_SOURCE 0 pwl(0 {vcm+0.3} 727n {vcm+0.3} 728n {vcm-0.3} 1102n {vcm-0.3} 1103n {vcm+0.4}
++ 1477n {vcm+0.4} 1478n {vcm-0.4})
+Vinn INN_SOURCE 0 pwl(0 {vcm-0.3} 727n {vcm-0.3} 728n {vcm+0.3} 1102n {vcm+0.3} 1103n {vcm-0.4}
++ 1477n {vcm-0.4} 1478n {vcm+0.4})
 Xinp INP_SOURCE VINP 0 rsil w=2u l=13u
 Xinn INN_SOURCE VINN 0 rsil w=2u l=13u
 

@@ -10,15 +10,20 @@ Xrefs VREFP VREFN VCM 0 references
 Xcontrols BIAS_EN AMP_EN CM_PRESET RST_N VDD 0 core_controls
 
 * clock: seven periods, then four periods with a 250 ns phi2 ending at 575, 850, 1125, 1400 ns
-Vclk_a CLK_A 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n 7)
+* The clock is high at t = 0, so the operating point is solved in phi1, where the ringamps'
+* coupled gates are tied to VB1N; between the phases they have no DC path.
+Vclk_a CLK_A CLK_START pulse(0 {vdd} 0 100p 100p 24.9n 50n 7)
+Vclk_start CLK_START 0 pwl(0 {vdd} 100p 0)
 Vclk_b CLK_SOURCE CLK_A pulse(0 {vdd} 575n 100p 100p 24.9n 275n 4)
 Xclk CLK_SOURCE CLK 0 rsil w=2u l=13u
 
 * residues of zero, mid-range and both ends of the swing: 0, +0.6, +0.78, -0.78 V in
-Vinp INP_SOURCE 0 pwl(0 {vcm} 575n {vcm} 576n {vcm+0.3} 850n {vcm+0.3} 851n {vcm+0.39}
-+ 1125n {vcm+0.39} 1126n {vcm-0.39})
-Vinn INN_SOURCE 0 pwl(0 {vcm} 575n {vcm} 576n {vcm-0.3} 850n {vcm-0.3} 851n {vcm-0.39}
-+ 1125n {vcm-0.39} 1126n {vcm+0.39})
+* Each input changes 2 ns into phi1, so its edge feeds no charge through the open sampling
+* switches while the amplification before it is read.
+Vinp INP_SOURCE 0 pwl(0 {vcm} 577n {vcm} 578n {vcm+0.3} 852n {vcm+0.3} 853n {vcm+0.39}
++ 1127n {vcm+0.39} 1128n {vcm-0.39})
+Vinn INN_SOURCE 0 pwl(0 {vcm} 577n {vcm} 578n {vcm-0.3} 852n {vcm-0.3} 853n {vcm-0.39}
++ 1127n {vcm-0.39} 1128n {vcm+0.39})
 Xinp INP_SOURCE VINP 0 rsil w=2u l=13u
 Xinn INN_SOURCE VINN 0 rsil w=2u l=13u
 

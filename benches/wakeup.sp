@@ -9,7 +9,10 @@ Vdd VDD 0 {vdd}
 Vdd_next VDD_NEXT 0 {vdd}
 Xrefs VREFP VREFN VCM 0 references
 
-Vclk CLK_SOURCE 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
+* The clock is high at t = 0, so the operating point is solved in phi1, where the ringamps'
+* coupled gates are tied to VB1N; between the phases they have no DC path.
+Vclk CLK_SOURCE CLK_START pulse(0 {vdd} 0 100p 100p 24.9n 50n)
+Vclk_start CLK_START 0 pwl(0 {vdd} 100p 0)
 Xclk CLK_SOURCE CLK 0 rsil w=2u l=13u
 * converting from the first wake, asleep from 880 ns, woken again at 1080 ns (edge k at 1050 + 50 k ns)
 Vsleep SLEEP_SOURCE 0 pwl(0 {vdd} 60n {vdd} 60.1n 0 880n 0 880.1n {vdd} 1080n {vdd} 1080.1n 0)

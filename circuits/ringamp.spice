@@ -1,4 +1,4 @@
-* Ring amplifier with AP-CMOS dead zone and dead-zone degeneration
+* Ring amplifier with bias-enhanced stage 1, AP-CMOS dead zone and bounded output current
 
 .subckt ringamp IN OUT AZ EN SLEEP VCM VBN VBP VB1N VB1P VDD VSS
 
@@ -16,44 +16,64 @@ XIDN2 idle SLEEP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XIDBP idleb idle VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XIDBN idleb idle VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* stage 1, current-starved
-XS1P s1p VB1P VDD VDD sg13_lv_pmos w=96u l=0.5u ng=16 $ W/L 48x the 4/1 bias diode; 1.5x this did no better in the stage
-XI1P V1 IN s1p VDD sg13_lv_pmos w=8u l=0.35u ng=2 $ 0.35 um: lower threshold at slow, pole above crossover (1 um oscillated)
-XI1N V1 IN s1n VSS sg13_lv_nmos w=4u l=0.35u ng=1 $ half the PMOS width for a mid-rail trip point
-XS1N s1n VB1N VSS VSS sg13_lv_nmos w=48u l=0.5u ng=8 $ W/L 48x the 2/1 bias diode, as the head
+* stage 1, bias-enhanced inverter
+* In AZ the NMOS gate is charged to VB1N behind its own capacitor and the PMOS closes the
+* loop as a diode, so both carry 16 times the reference current at every corner.
+XI1P V1 IN VDD VDD sg13_lv_pmos w=32u l=0.25u ng=8 $ 0.25 um is the strongest PMOS at slow
+XI1N V1 GN VSS VSS sg13_lv_nmos w=16u l=0.25u ng=4 $ 16x the VB1N diode
+XC1N IN GN cap_cmim w=10u l=10u $ 150 fF, about 0.7 of the input reaches GN
+XG1NN GN AZ VB1N VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ only charges a gate node
+XG1NP GN azb VB1N VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ only charges a gate node
 
 * stage 2 with AP-CMOS dead zone
-XI2P CP V1 VDD VDD sg13_lv_pmos w=1u l=0.35u ng=1 $ small gate load on stage 1
-XAPN CP VBN CN VSS sg13_lv_nmos w=0.3u l=1u ng=1 $ weak, holds CN below the output NMOS threshold
-XAPP CN VBP CP VDD sg13_lv_pmos w=0.6u l=1u ng=1 $ twice the NMOS for equal strength
-XI2N CN V1 VSS VSS sg13_lv_nmos w=0.5u l=0.35u ng=1 $ small gate load on stage 1
+XI2P CP V1 VDD VDD sg13_lv_pmos w=12u l=0.25u ng=3 $ 3/8 of the stage-1 PMOS, 6x the reference
+XI2N CN G2N VSS VSS sg13_lv_nmos w=6u l=0.25u ng=2 $ 6x the VB1N diode
+XC2N V1 G2N cap_cmim w=8u l=8u $ 96 fF, keeps about 0.7 of V1 at G2N
+XG2NN G2N AZ VB1N VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ only charges a gate node
+XG2NP G2N azb VB1N VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ only charges a gate node
+XAPN CP VBN CN VSS sg13_lv_nmos w=8u l=0.5u ng=2 $ 4x its copy in the VBN stack
+XAPP CN VBP CP VDD sg13_lv_pmos w=16u l=0.25u ng=4 $ 4x its copy in the VBP stack
+* The stage-2 loads clamp CP and CN one gate-source voltage from their rails, keep both poles
+* fast, and make the output stage their mirror.
+XLDP CP CP VDD VDD sg13_lv_pmos w=16u l=0.35u ng=4 $ 4x the output PMOS
+XLDN CN CN VSS VSS sg13_lv_nmos w=4u l=0.35u ng=1 $ 4x the output NMOS
 
-* stage 3
-XO3P OUT CP VDD VDD sg13_lv_pmos w=1.4u l=0.35u ng=1 $ wider or shorter rang at typ; 0.5 um settled slower
-XO3N OUT CN VSS VSS sg13_lv_nmos w=0.5u l=0.35u ng=1 $ about as strong as the PMOS
+* stage 3, slewing current bounded by the head and tail
+XHD hd VB1P VDD VDD sg13_lv_pmos w=32u l=0.25u ng=4 $ 16x the VB1P diode
+XENHD hs enb hd VDD sg13_lv_pmos w=16u l=0.13u ng=4 $ opens the head outside EN
+XO3P OUT CP hs VDD sg13_lv_pmos w=4u l=0.35u ng=1 $ a quarter of its load, half the VBP stack's copy
+XO3N OUT CN ts VSS sg13_lv_nmos w=1u l=0.35u ng=1 $ a quarter of its load, half the VBN stack's copy
+XENTL ts EN tl VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ opens the tail outside EN
+XTL tl VB1N VSS VSS sg13_lv_nmos w=16u l=0.25u ng=4 $ 16x the VB1N diode
 
 * dead-zone degeneration, enabled in EN only
-* Short DZD channels keep a high threshold, so they conduct little at mid-rail and more as
-* OUT nears a rail, narrowing the dead zone there. The long series switches cap the DZD
-* current at a few uA, below what stage 2 overrides, so the positive DZD loop cannot hold
-* OUT at a rail (with 1 um switches it did).
 XDZN CP OUT dzn VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum device, pulls CP as OUT rises
 XDZNSW dzn EN VSS VSS sg13_lv_nmos w=0.15u l=8u ng=1 $ series switch and current limit
 XDZP CN OUT dzp VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum device, pulls CN as OUT falls
 XDZPSW dzp enb VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1 $ series switch and current limit
 
 * auto-zero in AZ, output held at VCM until EN
-* The hold lasts until EN, not just AZ, because Cf lands on OUT before the ringamp runs.
 XAZN IN AZ V1 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 $ 0.5 um for drive at VDD/2 and low injection
 XAZP IN azb V1 VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 $ 0.5 um for drive at VDD/2 and low injection
-XOFFP CP EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ only holds a gate node
-XOFFN CN idle VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ only holds a gate node
 XRSTN OUT idle VCM VSS sg13_lv_nmos w=1u l=0.5u ng=1 $ charges the load within PHI1 at slow
 XRSTP OUT idleb VCM VDD sg13_lv_pmos w=2u l=0.5u ng=1 $ charges the load within PHI1 at slow
 
 * sleep state
-XSLIN IN sleepb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ sleep pull, no speed needed
+* IN, GN and G2N float behind their capacitors while the amplifier runs, and the leakage of
+* their pulls at fast ramps both outputs over a held phi2, so these are minimum width. Longer
+* channels leak more here.
+XSLIN IN sleepb VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum width for leakage on a floating node
 XSLV1 V1 SLEEP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ sleep pull, no speed needed
-XSLCN CN sleepb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ sleep pull, no speed needed
+XSLCP CP sleepb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ sleep pull, no speed needed
+XSLCN CN SLEEP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ sleep pull, no speed needed
+XSLGN GN SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum width for leakage on a floating node
+XSLG2N G2N SLEEP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum width for leakage on a floating node
+
+* estimated wiring
+XwV1 V1 VSS cparasitic c=25f
+XwCP CP VSS cparasitic c=25f
+XwCN CN VSS cparasitic c=25f
+XwGN GN VSS cparasitic c=25f
+XwG2N G2N VSS cparasitic c=25f
 
 .ends ringamp

@@ -22,17 +22,29 @@ XRUNCAP VSS run VSS VSS sg13_lv_nmos w=2u l=2u ng=1 $ holds the sense node low w
 XKICKNOR kick run PD VDD VSS sg13g2_nor2_1
 XKICK pg2 kick VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 $ long to limit the kick current
 
-* outputs
-XB1N VB1N VB1N VSS VSS sg13_lv_nmos w=2u l=1u ng=1 $ stage-1 tail is 16 of these
+* NMOS and PMOS mirror gates
+XB1N VB1N VB1N VSS VSS sg13_lv_nmos w=1u l=0.25u ng=1 $ stage-1 NMOS is 16, stage-2 NMOS 6, the tail 16 of these
 XB1NS VB1N pg2 VDD VDD sg13_lv_pmos w=4u l=2u ng=1 $ same as M3, 1:1 copy
-XB1P VB1P VB1P VDD VDD sg13_lv_pmos w=4u l=1u ng=1 $ stage-1 head is 16 of these
+XB1P VB1P VB1P VDD VDD sg13_lv_pmos w=2u l=0.25u ng=1 $ the head is 16 of these
 XB1PS VB1P ng VSS VSS sg13_lv_nmos w=10u l=1u ng=2 $ same as M1, 1:1 copy
-XBNLO nbn nbn VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 $ wide, lowers VBN to set the dead zone
-XBNHI VBN VBN nbn VSS sg13_lv_nmos w=1u l=0.5u ng=1 $ upper diode of the VBN stack
+
+* class-AB stacks: an AP copy on a stage-2 load copy
+* At balance each stage-2 load carries twice the reference and each AP device four times it,
+* so the output stage idles at half the reference at every corner.
+XBNHI VBN VBN nbn VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ a quarter of the AP NMOS
+XBNLO nbn nbn VSS VSS sg13_lv_nmos w=2u l=0.35u ng=1 $ half the NMOS load
 XBNS VBN pg2 VDD VDD sg13_lv_pmos w=4u l=2u ng=1 $ same as M3, 1:1 copy
-XBPHI pbp pbp VDD VDD sg13_lv_pmos w=12u l=0.5u ng=2 $ wide, raises VBP to set the dead zone; 8 um left typ settling at 1.07 mV
-XBPLO VBP VBP pbp VDD sg13_lv_pmos w=2u l=0.5u ng=1 $ lower diode of the VBP stack
+XBPLO VBP VBP pbp VDD sg13_lv_pmos w=4u l=0.25u ng=1 $ a quarter of the AP PMOS
+XBPHI pbp pbp VDD VDD sg13_lv_pmos w=8u l=0.35u ng=2 $ half the PMOS load
 XBPS VBP ng VSS VSS sg13_lv_nmos w=10u l=1u ng=2 $ same as M1, 1:1 copy
+
+* decoupling
+* The AP devices of both ringamps couple the stage-2 swing into VBN and VBP, which moved them
+* by 0.25 V at slow without these.
+XCBN VBN VSS cap_cmim w=14u l=14u $ 0.3 pF
+XCBP VBP VDD cap_cmim w=14u l=14u $ 0.3 pF
+XCB1N VB1N VSS cap_cmim w=14u l=14u $ 0.3 pF, takes the auto-zero charge of four gates
+XCB1P VB1P VDD cap_cmim w=14u l=14u $ 0.3 pF
 
 * output clamps in power-down
 XB1NOFF VB1N PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ only holds a gate line

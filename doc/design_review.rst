@@ -322,3 +322,75 @@ R5-7.
        and the flow.
      - Each bench's time from the CI log is in the README.
      - the CI log of each landing.
+
+Review of the revised ringamp
+-----------------------------
+
+The revised ringamp and bias (doc/plan_changes.md, "Ringamp and its bias") were reviewed against
+the specification and the plan alone, before the stage was run with them. The reviewer worked the
+cases in decks of its own with the kit's models: one ringamp of the plan, its bias stacks fed by
+one-unit mirrors from an ideal I_ref, and the flip-around's capacitors. R6-1 to R6-5 are the
+faults it could show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 30 30 22
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R6-1 VBP stack at slow
+     - serious
+     - At ss, -40 C the VBP stack (a load copy on an AP copy) needs 1.069 V at 3.9 uA, so with its
+       sink VBP sits at 62 mV and the output stage idles at 0.36 to 0.55 of I_ref/2 over VCM
+       +/- 0.4 V, with about 0.17 V left across the AP devices.
+     - Open. The stage's rows at slow hold with it (reconstruction error, settling, nonlinearity).
+     - ``make ringamp-quiescent``; function, settling and stability rows at slow.
+   * - R6-2 open-loop gain
+     - serious
+     - Three low-gain stages give 63.8 dB at tt and 61.9 dB at ff over VCM +/- 0.4 V against the
+       67 dB target, a gain error of 0.12 to 0.15 % in the D Vref/2 pattern.
+     - Open. Stacks that copy the loads 1:1 (each load at I_ref, the output stage at I_ref/4) gave
+       5 dB more at fast and brought the reconstruction error at fast from 1.58 to 1.20 mV, but
+       the lower output current raised the nonlinearity at the swing's lower end at slow to
+       0.63 mV and one slow mismatch sample to 0.89 mV, so it was reverted. Longer output devices
+       and loads added under 1 dB and slowed the settling.
+     - function row at every corner; sndr row; ``make ringamp-transfer``.
+   * - R6-3 DZD fold
+     - serious
+     - With the DZD devices the reviewer's DC sweeps jump by 0.12 to 0.5 V with 6 to 60 uV of
+       hysteresis at the three corners, and are monotonic without them.
+     - Not changed. The diode loads hold CP and CN at low impedance, so the DZD current (a few uA
+       through the 0.15/8 um switches) moves them by millivolts. No row shows a fold.
+     - ``make ringamp-transfer`` (slope sign changes over 17 levels); residue_nonlinearity rows.
+   * - R6-4 slew set by stage 2
+     - minor
+     - The 1:4 load mirror limits the output current to 34 to 58 uA, below the head's 16 I_ref,
+       so the head bounds nothing and slewing takes about 13 ns at ss.
+     - The plan now says that the load mirror sets the slewing current. The settling rows hold.
+     - settling row at every corner, with the full-swing figure at +/-0.8 V residues.
+   * - R6-5 VB1N at the first auto-zero
+     - minor
+     - GN and G2N sit at VSS in sleep, so the first auto-zero after wake takes their charge from
+       the 0.3 pF VB1N line, which falls from 0.50 V to 0.17 V at ss and needs about 80 ns to
+       recover.
+     - Not changed. The sequencer gives the first conversions no weight before READY (clock 15).
+     - wakeup row at every corner.
+   * - R6-6 mirror finger widths
+     - minor
+     - In this kit the current per um depends on the finger width at ss, -40 C: a 16/0.25 um NMOS
+       mirrored from one 1/0.25 um diode carried 142 uA instead of 62 uA, and one 32 um PMOS
+       finger 0.7 uA where sixteen 2 um fingers carried 64 uA. The ringamp's mirrors from the
+       1 um VB1N diode have 3 and 4 um fingers.
+     - Not changed. The stage-1 and stage-2 currents at slow are above their nominal ratios, which
+       speeds the internal stages where they are slowest; the stage's rows hold.
+     - function, settling and stability rows at slow; ``make ringamp-quiescent``.
+
+The reviewer found sound: stage 1's headroom at slow (V1 at 0.529 V, 0.42 V to spare on the
+NMOS), the open-loop output range (0.067 to 1.008 V at slow), the small-signal phase margin (48
+to 51 degrees at ss, 41 to 43 at tt and ff, DZD off), the floating gates' leakage (0.3 uV in an
+amplification) and their switches' injection (a fixed offset), the pair's sleep current (0.31 uA
+at fast) and the power at typ (about 0.63 mW). It did not check the CPU time of the longest run,
+the transient at ff, the crossed corners, or the bias core's own start-up.

@@ -12,17 +12,32 @@ OUTPUT = globals().get('out', 'build/gds/ringamp_pair.gds')
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
+METAL4, TOPMETAL1 = (50, 0), (126, 0)
 
 # geometry in nm
 GAP = 420            # active to active inside a row
 # The two sides' copies of a net run on neighbouring tracks over the same span. Track and trunk
-# pitches of 0.72 um instead of 0.48 um cut the pair's wiring capacitance by about 15%.
+# pitches of 0.72 um instead of 0.48 um cut the pair's wiring capacitance by about 15%, and
+# trunks at 0.96 um took another 3% off.
 TRACK = 720
-TRUNK = 720
+TRUNK = 960
 ROW_WIDTH = 40000    # target length of a device row
 RING = 400
 MARGIN = 1000        # ring to row contents
 MIN_FINGER = 150
+# Halves of wide devices get more fingers than the schematic's ng, which LVS merges, so that
+# no row is taller than a 4 um finger.
+MAX_FINGER = 4000
+INTERNAL = {'V1', 'CP', 'CN', 'GN', 'G2N'}
+# Tracks and trunks next to a floating node hold only a quiet net or nothing, and the two
+# sides' V1 never lie side by side.
+FLOATING = {'GN', 'G2N', 'IN'}
+QUIET = {'VCM', 'VBN', 'VBP', 'VB1N', 'VB1P', 'VDD', 'VSS'}
+APART = {'V1'}
+CAP_GAP = 2000       # MIM to MIM, leaves the top plates 1.64 um apart
+PLATE = 600          # Metal5 enclosure of MIM in the cmim PCell
+SHIELD = 1000        # Metal4 shield beyond the bottom plates
+CLEARANCE = 600      # shield to the plate stacks' Metal4
 
 
 def nm(value):
@@ -42,12 +57,17 @@ def read_subckt(path, name):
 
 # schematic
 ports, lines = read_subckt(SCHEMATIC, 'ringamp')
-devices = []
+devices, capacitors = [], []
 for words in lines:
     params = dict(word.split('=') for word in words if '=' in word)
     nets = [word for word in words[1:] if '=' not in word]
-    if nets[4] not in ('sg13_lv_nmos', 'sg13_lv_pmos'):
-        raise SystemExit('%s: %s is not drawn by this script' % (words[0], nets[4]))
+    if nets[-1] == 'cparasitic':
+        continue
+    if nets[-1] == 'cap_cmim' and len(nets) == 3:
+        capacitors.append({'name': words[0], 'nets': nets[:2], 'w': nm(params['w']), 'l': nm(params['l'])})
+        continue
+    if nets[-1] not in ('sg13_lv_nmos', 'sg13_lv_pmos') or len(nets) != 5:
+        raise SystemExit('%s: %s is not drawn by this script' % (words[0], nets[-1]))
     devices.append({'name': words[0], 'nets': nets[:4], 'kind': nets[4][-4:],
                     'w': nm(params['w']), 'l': nm(params['l']), 'ng': int(params.get('ng', 1))})
 
@@ -57,6 +77,15 @@ for words in instances:
     mapping = dict(zip(ports, words[1:-1]))
     sides.append(lambda net, mapping=mapping, prefix=words[0]: mapping.get(net, prefix + '.' + net))
 rail = {'nmos': sides[0]('VSS'), 'pmos': sides[0]('VDD')}
+floating = {side(net) for side in sides for net in FLOATING}
+quiet = {side(net) for side in sides for net in QUIET}
+apart = [{side(net) for side in sides} for net in APART]
+
+
+def neighbours(net, other):
+    if net in floating and other not in quiet or other in floating and net not in quiet:
+        return False
+    return not any(net != other and {net, other} <= group for group in apart)
 
 for device in devices:
     if device['nets'][3] != {'nmos': 'VSS', 'pmos': 'VDD'}[device['kind']]:
@@ -87,12 +116,23 @@ def pcell(kind, width, length, fingers):
     return variants[key]
 
 
+def fixed_cell(name, params):
+    key = (name,) + tuple(sorted(params.items()))
+    if key not in variants:
+        variants[key] = layout.create_cell(name, 'SG13_dev', params)
+        if variants[key] is None:
+            raise SystemExit('PCell %s not found in SG13_dev' % name)
+    return variants[key]
+
+
 def split(width, fingers):
     """half width and fingers for the common centroid, or None when a half would be too narrow"""
-    for count in sorted(range(1, fingers + 1), key=lambda n: abs(n - fingers / 2)):
-        if width % (20 * count) == 0 and width // 2 // count >= MIN_FINGER:
-            return width // 2, count
-    return None
+    counts = [count for count in range(1, 2 * fingers + 1)
+              if width % (20 * count) == 0 and width // 2 // count >= MIN_FINGER]
+    short = [count for count in counts if width // 2 // count <= MAX_FINGER]
+    if short:
+        return width // 2, min(short)
+    return (width // 2, max(counts)) if counts else None
 
 
 # ABBA groups; a device whose half falls under the minimum finger is placed AB
@@ -106,7 +146,7 @@ for device in devices:
     for side in ([0, 1, 1, 0] if half else [0, 1]):
         d, g, s = (sides[side](net) for net in device['nets'][:3])
         members.append({'variant': pcell(device['kind'], width, device['l'], fingers), 'gate': g, 'source': s,
-                        'drain': d})
+                        'drain': d, 'nets': set(device['nets'][:3])})
     groups[device['kind']].append(members)
 
 
@@ -120,21 +160,36 @@ def width_of(member):
     return member['variant']['active'].right
 
 
-# rows: tallest groups next to the other kind's block, dummies at both ends
+def chain(row):
+    """groups in a row, each next to the one it shares the most internal nets with"""
+    left = list(row)
+    ordered = [max(left, key=lambda members: len(members[0]['nets'] & INTERNAL))]
+    left.remove(ordered[0])
+    while left:
+        last = ordered[-1][0]['nets']
+        following = max(left, key=lambda members: (len(members[0]['nets'] & last & INTERNAL),
+                                                   len(members[0]['nets'] & last - {'VDD', 'VSS'})))
+        ordered.append(following)
+        left.remove(following)
+    return [member for members in ordered for member in members]
+
+
+# rows: groups on the internal nets next to the other kind's block, dummies at both ends
 rows = []
 for kind in ('nmos', 'pmos'):
-    ordered = sorted(groups[kind], key=lambda members: -members[0]['variant']['active'].height())
+    ordered = sorted(groups[kind], key=lambda members: (-len(members[0]['nets'] & INTERNAL),
+                                                        -members[0]['variant']['active'].height()))
     total = sum(width_of(m) + GAP for members in ordered for m in members)
     limit = max(total / max(1, round(total / ROW_WIDTH)), max(sum(width_of(m) + GAP for m in g) for g in ordered))
     row, length = [], 0
     for members in ordered:
         size = sum(width_of(m) + GAP for m in members)
         if row and length + size > limit * 1.05:
-            rows.append((kind, row))
+            rows.append((kind, chain(row)))
             row, length = [], 0
-        row += members
+        row.append(members)
         length += size
-    rows.append((kind, row))
+    rows.append((kind, chain(row)))
     if kind == 'nmos':
         rows.reverse()
 rows = [(kind, [dummy(row[0])] + row + [dummy(row[-1])]) for kind, row in rows]
@@ -157,18 +212,62 @@ for kind, row in rows:
     channels += [below, above]
 cell_width = max(member['x'] + width_of(member) for kind, row in rows for member in row)
 
-# Metal3 trunks for nets in more than one channel, and for every port
+# Metal3 trunks for nets in more than one channel, for every port and for every capacitor plate
 points = {}
 for channel in channels:
     for net, xs in channel.items():
         points.setdefault(net, []).append(xs)
+medians = {}
+for net, groups_of_net in points.items():
+    xs = sorted(x for group in groups_of_net for x in group)
+    medians[net] = xs[len(xs) // 2]
+
+# capacitors in one row over the gap between the NMOS and PMOS blocks
+# All four plate nets cross that gap on their trunks, so the plates take no route of their own.
+plates = []
+for capacitor in capacitors:
+    members = []
+    for side in sides:
+        plus, minus = (side(net) for net in capacitor['nets'])
+        if plus not in medians or minus not in medians:
+            raise SystemExit('%s: a plate net has no device in the layout' % capacitor['name'])
+        members.append({'cell': fixed_cell('cmim', {'w': '%gu' % (capacitor['w'] / 1000),
+                                                     'l': '%gu' % (capacitor['l'] / 1000)}),
+                        'w': capacitor['w'], 'l': capacitor['l'], 'plus': plus, 'minus': minus,
+                        'wanted': (medians[plus] + medians[minus]) / 2})
+    plates.append(sorted(members, key=lambda member: member['wanted']))
+plates = [member for members in sorted(plates, key=lambda members: sum(m['wanted'] for m in members))
+          for member in members]
+row_width = sum(member['w'] for member in plates) + CAP_GAP * max(0, len(plates) - 1)
+x = sum(member['wanted'] for member in plates) / max(1, len(plates)) - row_width / 2
+for member in plates:
+    member['x'] = int(round(x / 10)) * 10
+    x += member['w'] + CAP_GAP
+
 trunks = {}
+
+
+def fits(net, slot):
+    taken = {x // TRUNK: other for other, x in trunks.items()}
+    return slot not in taken and all(neighbours(net, taken[side]) for side in (slot - 1, slot + 1) if side in taken)
+
+
+for member in plates:
+    left, right = member['x'], member['x'] + member['w']
+    slots = range((left - PLATE + 350) // TRUNK + 1, (right + PLATE - 350) // TRUNK + 1)
+    free = [slot for slot in slots if fits(member['minus'], slot)]
+    slot = min(free, key=lambda other: abs(other * TRUNK - medians[member['minus']]))
+    trunks[member['minus']] = slot * TRUNK
+    # the top plate's stack keeps its TopMetal1 pad over its own capacitor and its Metal5 pad clear of the plate's
+    slots = range((left + 820) // TRUNK + 1, (right - 820) // TRUNK + 1)
+    free = [other for other in slots if fits(member['plus'], other) and abs(other - slot) >= 2]
+    trunks[member['plus']] = min(free, key=lambda other: abs(other * TRUNK - medians[member['plus']])) * TRUNK
+
 for net in sorted(points, key=lambda n: (n not in pair_ports, n)):
-    if len(points[net]) < 2 and net not in pair_ports:
+    if net in trunks or len(points[net]) < 2 and net not in pair_ports:
         continue
-    xs = sorted(x for group in points[net] for x in group)
-    wanted = round(xs[len(xs) // 2] / TRUNK)
-    free = [slot for slot in range(cell_width // TRUNK + 1) if slot * TRUNK not in trunks.values()]
+    wanted = round(medians[net] / TRUNK)
+    free = [slot for slot in range(cell_width // TRUNK + 8) if fits(net, slot)]
     if not free:
         raise SystemExit('no room for the Metal3 trunk of %s' % net)
     trunks[net] = min(free, key=lambda slot: (abs(slot - wanted), slot)) * TRUNK
@@ -182,18 +281,27 @@ for channel in channels:
     spans = []
     for net, xs in channel.items():
         xs = xs + ([trunks[net]] if net in trunks else [])
-        left, right = min(xs) - 200, max(xs) + 200
+        left, right = (min(xs) - 200) // 10 * 10, -((-max(xs) - 200) // 10 * 10)
         if right - left < 800:
-            left, right = (left + right) // 2 - 400, (left + right) // 2 + 400
+            left, right = (left + right) // 20 * 10 - 400, (left + right) // 20 * 10 + 400
         spans.append((left, right, net))
-    ends, tracks = [], {}
+    used, tracks = [], {}
+
+    def clear(track, left, right, net):
+        if track >= len(used):
+            return True
+        if any(end + 260 > left and start < right + 260 for start, end, other in used[track]):
+            return False
+        return all(neighbours(net, other) for side in (track - 1, track + 1) if 0 <= side < len(used)
+                   for start, end, other in used[side] if end > left and start < right)
+
     for left, right, net in sorted(spans):
-        track = next((t for t, end in enumerate(ends) if end + 260 <= left), len(ends))
-        if track == len(ends):
-            ends.append(right)
-        ends[track] = right
+        track = next(t for t in range(len(used) + 2) if clear(t, left, right, net))
+        while len(used) <= track:
+            used.append([])
+        used[track].append((left, right, net))
         tracks[net] = (track, left, right)
-    assigned.append((tracks, len(ends)))
+    assigned.append((tracks, len(used)))
 
 
 def box(layer, left, bottom, right, top_edge):
@@ -303,6 +411,41 @@ for kind in ('nmos', 'pmos'):
     via(VIA1, trunks[net], level)
     via(VIA2, trunks[net], level)
     trunk_ys[net].append(level)
+
+# capacitors with their plate via stacks, Metal3 up to Metal5 for the bottom plate and to TopMetal1 for the top
+middle = (blocks['nmos'][-1][1] + blocks['pmos'][0][0]) // 2
+lower_stack = fixed_cell('via_stack', {'b_layer': 'Metal3', 't_layer': 'Metal5'})
+upper_stack = fixed_cell('via_stack', {'b_layer': 'Metal3', 't_layer': 'TopMetal1'})
+for member in plates:
+    plate_bottom = middle - member['l'] // 2
+    top.insert(db.CellInstArray(member['cell'].cell_index(), db.Trans(member['x'], plate_bottom)))
+
+    level = middle
+    top.insert(db.CellInstArray(lower_stack.cell_index(), db.Trans(trunks[member['minus']], level)))
+    trunk_ys[member['minus']].append(level)
+
+    x, level = trunks[member['plus']], plate_bottom - PLATE - 400 - 310
+    top.insert(db.CellInstArray(upper_stack.cell_index(), db.Trans(x, level)))
+    box(TOPMETAL1, x - 820, level - 820, x + 820, plate_bottom + 1000)
+    trunk_ys[member['plus']].append(level)
+
+# Metal4 shield on VSS under the bottom plates
+# GN and G2N float during amplification, so the plates see only this sheet and not the
+# trunks and tracks that pass below them.
+metal4 = layout.layer(*METAL4)
+reach = max(member['l'] for member in plates) // 2 + PLATE + SHIELD
+shield = db.Region(db.Box(min(member['x'] for member in plates) - PLATE - SHIELD, middle - reach,
+                          max(member['x'] + member['w'] for member in plates) + PLATE + SHIELD, middle + reach))
+holes = db.Region()
+for instance in top.each_inst():
+    if instance.cell.name.startswith('via_stack'):
+        holes.insert(instance.bbox_per_layer(metal4).enlarged(CLEARANCE))
+shield -= holes
+ground_stack = fixed_cell('via_stack', {'b_layer': 'Metal3', 't_layer': 'Metal4'})
+level = middle + reach - SHIELD
+top.insert(db.CellInstArray(ground_stack.cell_index(), db.Trans(trunks[rail['nmos']], level)))
+trunk_ys[rail['nmos']].append(level)
+top.shapes(metal4).insert(shield)
 
 # trunks and port labels
 for net, x in trunks.items():

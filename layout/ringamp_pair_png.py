@@ -5,8 +5,8 @@ import klayout.lay as lay
 
 GDS = globals().get('gds', 'build/gds/ringamp_pair.gds')
 PNG = globals().get('png', 'doc/ringamp_pair_layout.png')
-SHOWN = {(1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (30, 25)}
-HATCHED = {(14, 0), (31, 0)}
+SHOWN = {(1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (30, 25), (36, 0)}
+HATCHED = {(14, 0), (31, 0), (36, 0)}
 
 view = lay.LayoutView()
 view.load_layout(GDS, True)

@@ -8,9 +8,12 @@ Model fit: the stage core with its decisions set by the bench, and the next stag
 * run folder by the model's runner. Its comparators still load and kick the inputs.
 
 * fit levels: differential input and forced decision, four residues in each segment
+* Each input lies in the segment of its decision, so no fit conversion takes a DAC step that the
+* stage never takes; a forced decision across a threshold kicked the summing nodes harder than
+* any real conversion and left settling errors that the fit took for scatter.
 * Level k is set 1 ns into the phi1 that starts at 300 + 50 k ns, after six clocks of start-up.
-.param lv0=-0.30 lv1=-0.10 lv2=0.10 lv3=0.30 lv4=0.05 lv5=0.25 lv6=0.45 lv7=0.65
-+ lv8=-0.65 lv9=-0.45 lv10=-0.25 lv11=-0.05
+.param lv0=-0.17 lv1=-0.08 lv2=0.08 lv3=0.17 lv4=0.22 lv5=0.39 lv6=0.57 lv7=0.76
++ lv8=-0.76 lv9=-0.57 lv10=-0.39 lv11=-0.22
 .param d0=0 d1=0 d2=0 d3=0 d4=1 d5=1 d6=1 d7=1 d8=-1 d9=-1 d10=-1 d11=-1
 .func at(k) {301n + k * 50n}
 
@@ -19,7 +22,10 @@ Vdd_next VDD_NEXT 0 {vdd}
 Xrefs VREFP VREFN VCM 0 references
 Xcontrols BIAS_EN AMP_EN CM_PRESET RST_N VDD 0 core_controls
 
-Vclk CLK_SOURCE 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
+* The clock is high at t = 0, so the operating point is solved in phi1, where the ringamps'
+* coupled gates are tied to VB1N; between the phases they have no DC path.
+Vclk CLK_SOURCE CLK_START pulse(0 {vdd} 0 100p 100p 24.9n 50n)
+Vclk_start CLK_START 0 pwl(0 {vdd} 100p 0)
 Xclk CLK_SOURCE CLK 0 rsil w=2u l=13u
 
 * inputs and decisions through 50 ohm, 1 ns edges

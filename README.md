@@ -40,58 +40,59 @@ stage. The datasheet is doc/datasheet.md.
 ## Results
 
 The ringamp pair is drawn (layout/ringamp_pair.py), DRC clean and LVS matched, and simulated
-extracted in its own configuration. The other transistor figures come from schematic simulations
-in ngspice, because the stage benches still simulate the schematic pair (see below), and the sndr
-and agreement rows from the numpy stage model (model/) with parameters from block simulations at
-the same corner and sample. The row figures
-come from `make test` (its `signoff run` on signoff/ringamp_pair.toml and signoff/stage.toml) on
-a clean clone of this revision with an empty HOME. Both ended SIGNOFF OPEN: every failure is
-listed in signoff/pending with its reason.
+extracted in its own configuration. The stage benches simulate the schematic pair, which carries
+25 fF of estimated wiring on each of its internal nodes (V1, CP, CN, GN, G2N), and the other
+blocks as schematics with their estimated wire loads. The sndr and agreement rows come from the
+numpy stage model (model/) with parameters from block simulations at the same corner and sample.
+The row figures come from `signoff run` on signoff/stage.toml and signoff/ringamp_pair.toml in a
+fresh clone of this revision, the run made before it landed; CI runs the same checks. Both ended
+SIGNOFF OPEN: every failure is listed in signoff/pending with its reason.
 
 | row | limit | typ | slow | fast | status |
 |---|---|---|---|---|---|
-| function_typ: reconstruction error (stage bench) | 1.6 mV | 1.57 | | | met |
-| function: the same at every corner | 1.6 mV | 1.57 | 25.5 | 2.34 | missed at slow and fast |
-| residue_nonlinearity (linearity bench, held on extracted ringamps; schematic figures) | 0.8 mV | 1.70 | 45.6 | 0.90 | missed |
-| residue_nonlinearity_mismatch, 8 samples at slow (schematic) | 0.8 mV | | 35.6 to 45.3 | | missed |
-| settling (settling bench) | 1 mV | 0.17 | 81.0 | 2.31 | missed at slow and fast |
-| supply_power (power bench) | 1.2 mW | 0.34 | | | met |
-| powerdown_current (powerdown bench) | 5 uA | | | 2.12 | met |
-| wakeup (wakeup bench, input common mode 50 mV high) | 16 clocks | 11 | no value | 7 | missed at slow, where the stage does not settle |
-| ringamp_stability (stability bench) | 0.1 mV | 0.020 | 93.0 | 0.91 | missed at slow and fast |
-| cm_loop (cmfb bench) | 10 mV | 9.47 | 30.2 | 10.55 | missed at slow and fast |
-| bias_startup (startup bench) | 200 ns | 64 | 75 | 58 | met |
-| pair_settling (pair_step bench, extracted pair alone) | 1 mV | 325.5 | 239.3 | 14.0 | missed |
-| sndr (spectrum bench, model, worst of 5 samples) | 58 dB min | 50.2 | 25.9 | 56.3 | missed |
-| sfdr, stretch (spectrum bench, model, worst of 5 samples) | 70 dB min | 58.3 | 43.6 | 69.4 | missed |
-| model_agreement (model bench, model against the schematic stage core) | 0.25 mV | 2.67 | 37.3 | 0.48 | missed |
+| function_typ: reconstruction error (stage bench) | 1.6 mV | 0.96 | | | met |
+| function: the same at every corner | 1.6 mV | 0.96 | 0.34 | 1.59 | met |
+| residue_nonlinearity (linearity bench, schematic; the specification holds it on extracted ringamps) | 0.8 mV | 0.34 | 0.33 | 0.17 | met on the schematic |
+| residue_nonlinearity_mismatch, 8 samples at slow (schematic) | 0.8 mV | | 0.20 to 0.51 on seven; no value on sample 4 | | missed: sample 4's operating point does not converge |
+| settling after a 0.4 V step (settling bench) | 1 mV | 0.034 | 0.035 | 0.049 | met |
+| supply_power (power bench) | 1.2 mW | 0.65 | | | met |
+| powerdown_current (powerdown bench) | 5 uA | | | 2.44 | met |
+| wakeup (wakeup bench, input common mode 50 mV high) | 16 clocks | 7 | no value | 7 | missed at slow |
+| ringamp_stability (stability bench) | 0.1 mV | 0.037 | 0.040 | 0.059 | met |
+| cm_loop (cmfb bench) | 10 mV | 8.96 | 5.07 | 7.87 | met |
+| bias_startup (startup bench) | 200 ns | 117 | 178 | 62 | met |
+| pair_settling (pair_step bench, extracted pair alone) | 1 mV | 0.196 | 0.282 | 0.049 | met |
+| sndr (spectrum bench, model, worst of 5 samples) | 58 dB min | 56.9 | 50.2 | 52.8 | missed |
+| sfdr, stretch (spectrum bench, model, worst of 5 samples) | 70 dB min | 63.7 | 57.9 | 59.0 | missed |
+| model_agreement (model bench, model against the schematic stage core) | 0.25 mV | 0.108 | 2.41 | 0.886 | met at typ, missed at slow and fast |
 | logic_bench (logic bench, failed checks, RTL and gates) | 0 | 0 | | | met |
 | logic_reset (logic bench, unknown outputs after reset in Icarus) | 0 | 0 | | | met |
 | flow_violations (flow bench, routed sequencer) | 0 | 0 | | | met |
 | flow_setup_slack, flow_hold_slack (flow bench, slow and fast, 5 % derate) | 0 ns min | 8.88, 0.129 | | | met |
 
-The comparators now sample on PHI1, after the summing-node switch has opened, so the next
-stage's comparators no longer kick the residue while it is being held. That brought the typical
-reconstruction error from 2.31 mV to 1.57 mV. The ringamps are still the first cut: they stop at
-scattered places inside their dead zone, they have a limit cycle at slow, and they cannot take the
-wiring of a drawn pair (25 to 31 fF on each internal node, which turns the pair's 0.29 mV
-schematic settling into 14 to 325 mV). Three attempts at a ringamp that holds at every corner, a
-regulated bias, a resized first cut and a new core sized for the wiring, are recorded in
-doc/design_notes.md with their figures. None holds at slow, so the first cut is kept and the rows
-that need it stand in signoff/pending. The cm_loop figure at fast went from 6.6 mV in the first
-cut to 10.55 mV here: it moved with the later PHI2D and the CMFB amplifier, and every variant that
-brought it back made the typical wake-up check fail (design note 19 of the ringamp).
+The settling bench also reads residues of +/-0.8 V, the ends of the full scale: 0.15, 0.58 and
+0.13 mV at typ, slow and fast, against the plan's aim of 0.2 mV for the ringamp.
+
+The ringamps are the revised ones (doc/plan_changes.md, "Ringamp and its bias"): every current
+comes from the bias generator's reference, stage 1 is a bias-enhanced inverter whose NMOS gate is
+coupled from the input and tied to the reference mirror in auto-zero, and stage 2 has the AP-CMOS
+devices between diode loads that the output stage mirrors. They settle without a limit cycle at
+every corner, and the first cut's three failed attempts, this fourth one and two other directions
+tried beside it are in doc/design_notes.md. What remains open is recorded there and in
+signoff/pending: at slow the wake-up bench, whose input common mode is 50 mV high, finds the late
+residues 1 % small, because the CMFB amplifier slews its correction node for the whole of phi2
+(ringamp note 29); the open-loop gain is 62 to 64 dB rather than the plan's 67 dB, so the
+reconstruction error at fast, 1.59 mV, is a gain error with little margin; and the stage benches
+do not simulate the extracted pair yet, whose long reads show 24 mV of differential offset that
+the schematic does not have (layout note 7).
 
 The model solves each side's flip-around charge balance with a residual fitted on twelve
-conversions of the stage core with its decisions forced from the bench, and draws what that fit leaves in the differential
-residue as a random term (doc/design_notes.md, stage model). That term is the first-cut ringamp's
-scattered stops: 1.5 to 2.7 mV rms of residue at typ and 0.4 to 1.1 mV at fast, against the 0.45 mV
-of an ideal 10-bit quantiser input-referred. It is why the SNDR reaches only 50.2 dB at typ and
-56.3 dB at fast, and why the model agrees with the transistors within 2.67 mV at typ and 0.48 mV
-at fast but not within 0.25 mV. At slow the fit follows a limit cycle. The sequencer meets its
-rows: 12837 checks on the RTL and as many on the synthesised gates with no failure, no unknown
-output after reset, and the routed block with no violation and 8.88 ns of setup and 0.129 ns of
-hold slack at the slow and fast Liberty corners with a 5 % derate.
+conversions of the stage core with its decisions forced from the bench, each input now inside the
+segment of its decision (stage model note 9), and draws what that fit leaves in the differential
+residue as a random term. With the revised ringamps that term is 0.22 mV rms at typ, 1.23 mV at slow and 0.64 mV at fast, and the model agrees with the transistor stage core within 0.108 mV at typ, 0.886 mV at fast and 2.41 mV at slow. The worst SNDR of five samples is 56.9 dB at typ, 52.8 dB at fast and 50.2 dB at slow: the ringamps' gain error adds in the D Vref/2 pattern with the capacitor mismatch, and at slow the fit's sides differ by about 1 % in Cs/Cf. The sequencer meets its rows: 12837 checks on the RTL and as
+many on the synthesised gates with no failure, no unknown output after reset, and the routed block
+with no violation and 8.88 ns of setup and 0.129 ns of hold slack at the slow and fast Liberty
+corners with a 5 % derate.
 
 Block figures, schematic unless marked, from `signoff sim` on this revision (the make targets run
 the same benches):
@@ -103,73 +104,72 @@ the same benches):
 | comparator thresholds | +200.7 / -197.6 mV | +200.5 / -192.3 mV | +201.1 / -197.8 mV | comparator |
 | comparator input load | 183 fF | 186 fF | 170 fF | comparator |
 | comparator kick on a 400 fF node through 50 ohm, at PHI1 | 7.8 mV | 4.0 mV | 12.8 mV | comparator |
-| held residue against the outputs just before PHI2E (R4-4) | 0.091 mV | 6.89 mV (limit cycle) | 0.035 mV | readout |
-| next stage's common-mode kick on the outputs at PHI2E | 34.9 mV | 69.9 mV | 40.1 mV | readout |
-| ringamp loop gain at the settled point, first cut | non-inverting (48 dB at -180 deg) | non-inverting (50 dB at -180 deg) | 0.76 MHz, 91 deg | ringamp_loop |
-| ringamp closed-loop transfer, first cut, 17 levels | 16 slope sign changes, 10.7 mV from a line | over 30 min, no value | | ringamp_transfer |
-| output-stage quiescent current, first cut, 9 levels | 7 to 17 nA | | | ringamp_quiescent |
+| held residue against the outputs just before PHI2E (R4-4), first-cut ringamps | 0.091 mV | 6.89 mV (limit cycle) | 0.035 mV | readout |
+| next stage's common-mode kick on the outputs at PHI2E, first-cut ringamps | 34.9 mV | 69.9 mV | 40.1 mV | readout |
+| ringamp output-stage quiescent current over 9 output levels, against its target I_ref/2 | 2.04 to 2.66 uA (2.59) | 0.66 to 1.08 uA (1.56, R6-1) | 3.97 to 4.73 uA (3.78) | ringamp_quiescent |
+| ringamp loop gain and closed-loop transfer | not run on the revised ringamp | | no crossover found in one run (the bench fails) | ringamp_loop, ringamp_transfer |
+| ringamp pair alone, 0.4 V steps, schematic with estimated wiring | 0.009 mV | 0.050 mV | 0.010 mV | pair_step |
 | sampling switch Ron, both devices | 15.6 ohm | 21.3 ohm | 14.1 ohm | bootstrap |
 | largest voltage across a boost-circuit device | 1.31 V | 1.20 V | 1.42 V | bootstrap |
-| ringamp pair layout: area, wiring (extracted) | 4831 um2, 465 fF | | | signoff run signoff/ringamp_pair.toml |
-| model: fitted Cs/Cf, P and N sides (Cs = Cf drawn) | 0.9997, 1.0033 | 0.969, 0.986 (limit cycle) | 0.9990, 1.0020 | model bench, fit deck |
-| model: scatter left in the differential residue, rms | 2.02 mV | 50.2 mV | 0.91 mV | model bench, fit deck |
-| model: noise frozen on C_OS, rms, from .noise (estimate) | 122 uV | 97 uV | 145 uV | spectrum bench sample 1, noise deck |
+| ringamp pair layout: area, wiring (extracted) | 7211 um2, 676 fF | | | signoff run signoff/ringamp_pair.toml |
+| model: fitted Cs/Cf, P and N sides (Cs = Cf drawn) | 1.0028, 0.9968 | 1.0101, 0.9916 | 1.0017, 0.9967 | model bench, fit deck |
+| model: scatter left in the differential residue, rms | 0.22 mV | 1.23 mV | 0.64 mV | model bench, fit deck |
+| model: noise frozen on C_OS, rms, from .noise (estimate) | 187 uV | 153 uV | 204 uV | spectrum bench sample 1, noise deck |
 | model: Cs + Cf per side, kT/C sampled on it | 805 fF | 885 fF | 725 fF | spectrum bench sample 1, capacitor deck |
 | model: comparator thresholds, delay from PHI1E to PHI1 | +201 / -197 mV, 0.46 ns | +201 / -187 mV, 0.73 ns | +201 / -199 mV, 0.33 ns | model bench, threshold deck |
-| time of one whole-stage clock (DR-11) | 12.2 s (305 s for 25 clocks) | 13.4 s | 12.0 s | stage bench in the clean-clone run, one ngspice thread, wall clock (`make cputime` runs it alone) |
+| time of one whole-stage clock (DR-11), first-cut ringamps | 12.2 s (305 s for 25 clocks) | 13.4 s | 12.0 s | stage bench in the previous clean-clone run, one ngspice thread, wall clock (`make cputime` runs it alone) |
 
-The loop-gain and transfer figures marked first cut were taken with the VBP stack's upper diode
-at 8 um, before it went to 12 um, and the quiescent currents with the committed 12 um. They are
-the reference for a new core. The loop-gain bench fails where the ringamp's return ratio is
-non-inverting at low frequency, which is the folded transfer of the DZD loop.
+The first cut's output stage idled at 7 to 17 nA and its loop gain was non-inverting at low
+frequency at typ and slow (the folded transfer of its DZD loop). The revised output stage idles
+within a factor of 1.3 of its target at typ and 1.4 at fast, and at 0.42 to 0.69 of it at slow,
+where the VBP stack runs out of headroom (R6-1). The loop-gain and transfer benches were not rerun
+on the revised ringamp.
 
 At the crossed corners (sf and fs at 1.08 V, -40 C and 1.32 V, 85 C; ss hot and ff cold at both
 supply ends, with res and cap against the transistors) the comparator meets its budget everywhere
 (decision 0.82 to 2.02 ns with 0.39 to 0.68 ns to spare, thresholds within 7.8 mV of +/-200 mV),
 the clock gaps hold after three delay cells were lengthened and one added, and the bootstrap circuits put 0.07 to
 0.10 V more than VDD across one device (the VCM switch up to 0.11 V), the item already open at the
-main corners. The bias generator starts within 51 to 76 ns everywhere. The ringamp pair alone
-(pair_step, schematic, 0.4 V steps) meets its 1 mV only at fs, 1.32 V, 85 C (0.28 mV). It gives
-1.5 and 3.2 mV at ff cold and sf at 1.32 V, and 20 to 41 mV at every corner at 1.08 V, where the
-first cut's limit cycle is back, and at ss hot at 1.32 V it loses its operating point. `make
+main corners. These blocks did not change in this revision. The revised ringamp pair alone
+(pair_step, schematic with the estimated wiring, 0.4 V steps) gives 0.002 to 0.033 mV at the eight
+crossed corners, where the first cut gave 20 to 41 mV at 1.08 V and lost its operating point at ss
+hot, and the revised bias generator starts within 98 to 132 ns everywhere. `make
 crossed` runs these benches at the eight crossed corners.
 
-The planted faults are caught in the clean-clone run: the bias start-up fault by the start-up row,
-the layout fault, in which the gates of each common-centroid group follow A B A B while the
-halves sit A B B A (LVS finds 46 NMOS in the layout against 34 in the schematic), the sequencer
-fault, whose release synchroniser is cleared only on a clock edge, by the logic_bench row (1958
-failed checks), and the feedback-capacitor fault (Cf drawn 16.5 um square against 16.33 um for
-Cs) by function_typ. The same capacitor fault must also fail the sndr row, which it moves in the
+The planted faults are caught in the run before landing: the bias start-up fault by the start-up
+row (2000 ns and 273 ns against 200 ns), the layout fault, in which the gates of each
+common-centroid group follow A B A B while the halves sit A B B A, by LVS, the sequencer fault,
+whose release synchroniser is cleared only on a clock edge, by the logic bench, and the
+feedback-capacitor fault (Cf drawn 16.5 um square against 16.33 um for Cs) by function_typ
+(5.87 mV). The same capacitor fault must also fail the sndr row, which it moves in the
 model. That [[fault]] entry waits in signoff/pending until the sndr row passes without it, because
 signoff judges a catch only against a row that passes, and its fifteen spectrum runs would add
 about half an hour to CI.
 
-Run times of the row benches in the clean-clone run, one ngspice thread each (a command bench
-runs its decks one after another), from their run folders, with eight runs at a time on 8 cores:
+Run times of the row benches in the run before landing, one ngspice thread each (a command bench
+runs its decks one after another), from their run folders. Other simulations shared the 8 cores
+during that run, up to 14 threads at a time, so these are longer than in CI:
 
 | bench | runs | seconds a run |
 |---|---|---|
-| model (fit deck, thresholds, 16-level stage core) | 3 | 467 to 537 |
-| wakeup | 3 | 406 to 478 |
-| linearity | 3 corners and 8 samples at slow | 346 to 420 |
-| power | 1 | 354 |
-| stage | 3 | 300 to 334 |
-| cmfb | 3 | 220 to 300 |
-| spectrum (capacitors, fit deck, thresholds, Ron, noise, model) | 3 corners x 5 samples | 202 to 278 |
-| stability | 3 | 107 to 208 |
-| settling | 3 | 115 to 194 |
-| powerdown | 1 | 99 |
-| flow (stock OpenROAD flow on 2 cores, then STA at slow and fast) | 1 | 63 |
-| startup | 3 | 9 to 12 |
+| wakeup | 3 | 613 to 646 |
+| stage | 3 | 498 to 556 |
+| spectrum (capacitors, fit deck, thresholds, Ron, noise, model) | 3 corners x 5 samples | 309 to 490 |
+| power | 1 | 455 |
+| linearity | 3 corners and 8 samples at slow | up to 634 |
+| model (fit deck, thresholds, 16-level stage core) | 3 | over 600 |
+| cmfb | 3 | 242 to 268 |
+| settling (0.4 V and 0.8 V residues) | 3 | 242 to 268 |
+| stability | 3 | 132 to 182 |
+| powerdown | 1 | 144 |
+| flow (stock OpenROAD flow on 2 cores, then STA at slow and fast) | 1 | 91 |
+| startup | 3 | 12 to 16 |
 | logic | 1 | under 1 |
-| pair_step, extracted | 3 | 120 to 183 |
 
-`bash .ci/run` took 40 minutes: the stage's rows 1969 s and its three faults 211 s, the pair's
-configuration with DRC, LVS, extraction and its fault about 4 minutes. That is over the 30
-minutes aimed at and within the 60 the project accepts. The excess is the model's benches: the
-fifteen spectrum runs and three model runs add about 85 thread-minutes, because each one fits the
-model again on its own fit deck at its corner and sample (benches share no results). The three
-model runs, the eleven linearity runs and the three wake-up runs set the critical path.
+The previous landing's `bash .ci/run` took 40 minutes, over the 30 minutes aimed at and within
+the 60 the project accepts. The settling bench now reads two more conversions of 0.8 V residues,
+about 60 % more time, and the model's benches (the fifteen spectrum runs and three model runs,
+each fitting the model again at its own corner and sample) remain the excess over 30 minutes.
 
 ## Tools
 

@@ -9,39 +9,44 @@ with dead-zone degeneration. Sampling is bootstrapped, the comparators are Stron
 capacitor-ratio thresholds, a switched-capacitor loop sets the output common mode, and a small
 synthesised sequencer sleeps and wakes the stage.
 
-The stage works at typical in every row that the transistors hold there. Its first-cut ring
-amplifiers stop at scattered places in their dead zones and have a limit cycle at slow, so the
-rows at slow and fast, the nonlinearity, the model's agreement and the SNDR are not met yet.
-Those rows are listed as open below, with their figures.
+The stage meets its transistor rows at every corner on the schematic ring amplifiers, with
+estimated wiring on their internal nodes, except the wake-up row at slow. The model's SNDR, its
+agreement with the transistors at slow and fast, and the nonlinearity on one slow mismatch sample
+are not met yet. Those rows are listed as open below, with their figures.
 
 ## Results
 
-Figures come from `signoff run` on signoff/stage.toml and signoff/ringamp_pair.toml in the
-clean-clone run of this revision (`bash .ci/run`, which calls `make test`). "Schematic" is a transistor simulation with
+Figures come from `signoff run` on signoff/stage.toml and signoff/ringamp_pair.toml in a fresh
+clone of this revision, the run made before it landed. "Schematic" is a transistor simulation with
 estimated wire loads, "extracted" one of the drawn pair with its extracted capacitance, and
 "model" the numpy stage model with parameters from block simulations at the same corner.
 
 | row | limit | typ | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| function_typ: reconstruction error | 1.6 mV | 1.57 | | | schematic | met |
-| function: the same at every corner | 1.6 mV | 1.57 | 25.5 | 2.34 | schematic | open |
-| residue_nonlinearity | 0.8 mV | 1.70 | 45.6 | 0.90 | schematic (row held on extracted ringamps) | open |
-| residue_nonlinearity_mismatch, 8 samples | 0.8 mV | | 35.6 to 45.3 | | schematic | open |
-| settling after a 0.4 V step | 1 mV | 0.17 | 81.0 | 2.31 | schematic | open |
-| supply_power | 1.2 mW | 0.343 | | | schematic | met |
-| powerdown_current, clock stopped | 5 uA | | | 2.12 | schematic | met |
-| wakeup | 16 clocks | 11 | no value | 7 | schematic | open |
-| sndr, worst of 5 samples | 58 dB min | 50.2 | 25.9 | 56.3 | model | open |
-| sfdr, worst of 5 samples (stretch) | 70 dB min | 58.3 | 43.6 | 69.4 | model | open |
-| ringamp_stability | 0.1 mV | 0.020 | 93.0 | 0.91 | schematic | open |
-| cm_loop | 10 mV | 9.47 | 30.2 | 10.55 | schematic | open |
-| bias_startup | 200 ns | 64 | 75 | 58 | schematic | met |
-| model_agreement at 16 levels | 0.25 mV | 2.67 | 37.3 | 0.48 | model and schematic | open |
+| function_typ: reconstruction error | 1.6 mV | 0.96 | | | schematic | met |
+| function: the same at every corner | 1.6 mV | 0.96 | 0.34 | 1.59 | schematic | met |
+| residue_nonlinearity | 0.8 mV | 0.34 | 0.33 | 0.17 | schematic (the specification holds it on extracted ringamps) | met on the schematic |
+| residue_nonlinearity_mismatch, 8 samples | 0.8 mV | | 0.20 to 0.51 on seven, no value on one | | schematic | open |
+| settling after a 0.4 V step | 1 mV | 0.034 | 0.035 | 0.049 | schematic | met |
+| supply_power | 1.2 mW | 0.65 | | | schematic | met |
+| powerdown_current, clock stopped | 5 uA | | | 2.44 | schematic | met |
+| wakeup | 16 clocks | 7 | no value | 7 | schematic | open |
+| sndr, worst of 5 samples | 58 dB min | 56.9 | 50.2 | 52.8 | model | open |
+| sfdr, worst of 5 samples (stretch) | 70 dB min | 63.7 | 57.9 | 59.0 | model | open |
+| ringamp_stability | 0.1 mV | 0.037 | 0.040 | 0.059 | schematic | met |
+| cm_loop | 10 mV | 8.96 | 5.07 | 7.87 | schematic | met |
+| bias_startup | 200 ns | 117 | 178 | 62 | schematic | met |
+| model_agreement at 16 levels | 0.25 mV | 0.108 | 2.41 | 0.886 | model and schematic | open at slow and fast |
 | logic_bench, failed checks | 0 | 0 | | | RTL and gate netlist | met |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL and gate netlist | met |
 | flow_violations | 0 | 0 | | | routed sequencer | met |
 | flow setup and hold slack, 5 % derate | 0 ns min | 8.88 / 0.129 | | | routed sequencer, slow and fast Liberty | met |
-| pair_settling, the drawn pair alone | 1 mV | 325.5 | 239.3 | 14.0 | extracted | open |
+| pair_settling, the drawn pair alone | 1 mV | 0.196 | 0.282 | 0.049 | extracted | met |
+
+The settling bench also reads residues of +/-0.8 V: 0.15, 0.58 and 0.13 mV at typ, slow and fast
+(schematic). At slow the wake-up bench, whose input common mode is 50 mV high, finds its late
+residues 1 % small, because the common-mode loop's amplifier slews its correction for the whole
+amplify phase.
 
 The corners are tt, 1.2 V, 27 C (typ), ss, 1.08 V, -40 C with worst-case passives (slow) and
 ff, 1.32 V, 85 C with best-case passives (fast). VCM is VDD/2 and VREFP - VREFN is 0.8 V.
@@ -102,9 +107,10 @@ falls:
 | 15 | READY, after eight conversions of common-mode settling |
 
 The wake-up bench wakes the stage with the input common mode 50 mV high and counts the clocks to
-the first residue from which every later one is within 1 mV of its steady state: 11 clocks at typ
-and 7 at fast. At slow the late residues are off the ideal transfer, because the ringamps
-oscillate, so the bench gives no figure there.
+the first residue from which every later one is within 1 mV of its steady state: 7 clocks at typ
+and at fast. At slow the late residues are 1 % off the ideal transfer, because the common-mode
+loop's amplifier slews its correction for the whole amplify phase, so the bench gives no figure
+there.
 
 ![Wake-up at typ](wakeup.png)
 
@@ -112,8 +118,8 @@ oscillate, so the bench gives no figure there.
 
 | condition | figure | bench |
 |---|---|---|
-| running at typ, 1.2 V, 27 C, 16 conversions of a near full-scale sine | 0.343 mW | power |
-| asleep at fast, 1.32 V, 85 C, clock stopped, sequencer included | 2.12 uA | powerdown |
+| running at typ, 1.2 V, 27 C, 16 conversions of a near full-scale sine | 0.649 mW | power |
+| asleep at fast, 1.32 V, 85 C, clock stopped, sequencer included | 2.44 uA | powerdown |
 
 The sleep current includes about 1 pA a node from the simulator's 1 Tohm shunt (rshunt), which
 the floating gate nodes of the comparators' threshold networks need at slow.
@@ -131,10 +137,11 @@ the floating gate nodes of the comparators' threshold networks need at slow.
 ## Layout of the ringamp pair
 
 Both ringamps are drawn as one common-centroid cell (layout/ringamp_pair.py): every matched
-device is split in two and placed A B B A, with dummies at the row ends and guard rings. It is
-DRC clean and LVS matched, 4831 um2 with 465 fF of extracted wiring. The stage benches still
-simulate the schematic pair, because the first-cut ringamp cannot take the 25 to 31 fF of wiring
-on its internal nodes (pair_settling row above).
+device is split in two and placed A B B A, with dummies at the row ends and guard rings, and the
+four coupling capacitors sit in a row between the NMOS and PMOS blocks over a Metal4 shield. It
+is DRC clean and LVS matched, 7211 um2 with 676 fF of extracted wiring, and the extracted pair
+meets its settling row. The stage benches simulate the schematic pair with estimated wiring,
+because the extracted pair shows 24 mV of differential offset that the schematic does not have.
 
 ![Ringamp pair layout](ringamp_pair_layout.png)
 

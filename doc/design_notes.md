@@ -140,6 +140,82 @@ ideal sources stand in only for the bench's phases and loop break.
     12 um VBP diode, finds the output stage idling at 7 to 17 nA at typ. These are the first
     cut's figures, kept as the reference for a new core.
 
+## Revised ringamp
+
+The notes above led to a fourth attempt, in which every current of the ringamp comes from the bias
+generator's reference I_ref (about 5 uA at typ) instead of from thresholds at mid-rail. Stage 1 is
+a bias-enhanced inverter after "A 4.6K to 400K Functional PVT-Robust Ringamp-Based 250MS/s 12b
+Pipelined ADC with Pole-Aware Bias Calibration": its PMOS takes IN, its NMOS gate GN is coupled
+from IN by 150 fF and charged to VB1N in auto-zero, so both carry 16 I_ref at every corner.
+Stage 2 has the same form at 6 I_ref, with the AP devices between CP and CN and diode loads on
+both, which keep its gain low and its poles fast. The output stage mirrors the loads at a quarter
+of their width. doc/plan_changes.md gives the circuit, and doc/design_review.rst its review
+(R6-1 to R6-5). Schematic figures below carry 25 fF of estimated wiring on V1, CP, CN, GN and
+G2N.
+
+21. The pair bench (pair_step, schematic) on the way to the kept circuit. Stage 1 at 4 I_ref
+    limit-cycled at slow with a 16 ns period, because V1 at about 10 uA needed 5 ns to turn round.
+    At 16 I_ref with CP and CN unloaded it still limit-cycled (45 mV at the output), since stage 2
+    switched like a relay and never gave a linear approach, and VBN and VBP bounced by 0.25 V
+    without decoupling. Diode loads on CP and CN settled it at slow and typ, but drew about
+    300 uA per ringamp in auto-zero, where CP and CN sat at the rails. Switching the head and tail
+    gates locally to turn the output off kicked the VB1P line, so the head starved for 20 ns and
+    slow gave 112.9 mV. Series EN switches in the head and tail paths fixed it: 0.08, 0.12 and
+    0.14 mV at slow, typ and fast for 0.4 V steps, 0.53, 0.22 and 0.28 mV for 0.8 V steps.
+22. Two other directions were tried on the same bench. Source degeneration of the output devices
+    with 4 kohm of rsil, a stage-1 gain of 4 and 2:1 diode mirrors met 0.4 V steps (0.52, 0.39
+    and 0.11 mV) but gave 9.1 mV at slow for 0.8 V steps, because the resistors hold the slew to
+    about 20 mV/ns. A resistive dead zone between diode loads, after "A 100 MS/s, 10.5 bit,
+    2.46 mW Comparator-less Pipeline ADC Using Self-Biased Ring Amplifiers", met 0.4 V steps
+    (0.32, 0.14 and 0.14 mV) with 49 to 51 dB of open-loop gain and 1.43 mV at slow for 0.8 V
+    steps; with its DZD devices returned to the rails the loop was positive at DC at every corner.
+23. With the bench clock low at t = 0 the stage sits between phases, where GN, G2N, IN and V1 have
+    no DC path, and the operating point failed (every node NaN) at typ in the linearity, cmfb and
+    model decks and in the extracted pair at typ, at slow after a layout change. The benches now
+    start with the clock high, in phi1, where the coupled gates are tied to VB1N. The wake-up deck
+    at typ also stopped at 1.55 us with "timestep too small" at the references with rshunt at
+    1e12, and runs with 1e10. 100 pS to ground moves a floating gate by under 10 uV in an
+    amplification.
+24. The reconstruction error at typ and fast is a gain error: residues come out 0.3 % (typ) and
+    0.5 % (fast) smaller than ideal, about 55 dB of loop gain at fast, where the review's decks
+    (R6-2) found 62 to 64 dB open-loop. The three stages are of low gain by design, since the
+    linear approach at slow needs it.
+25. The residue nonlinearity on the eight slow mismatch samples moved by up to 0.4 mV between two
+    runs of the same circuit that differed only in rshunt and the clock's first edge (0.12 to
+    0.75 mV, then 0.18 to 0.51 mV), so part of it still depends on where the loop stops.
+
+26. The stability figure at fast (0.112 mV) was no ringing: both outputs drifted together from the
+    leakage of the 0.5 um sleep pulls onto IN, GN and G2N, which float behind their capacitors
+    while the ringamp runs. Minimum-width pulls (0.15/0.13 um) brought it to 0.008 mV in a run at
+    fast; 1 um channels leaked ten times more in this kit's model.
+27. The stability figure at slow (0.113 mV) was the bench's: its input changed on the clock edge
+    that ends the held phi2, and at slow PHI2E falls 0.25 ns after that edge, so the window's end
+    caught the input step feeding through the open sampling switches (0.25 mV on CS). The
+    settling, stability and pair benches now change their inputs 2 ns into phi1.
+28. Stacks that copy the loads 1:1 (each load at I_ref, the output stage idling at I_ref/4) raise
+    stage 2's gain against its loads from 1.7 to 2.4 to 2.7 while the output stage's gm falls by
+    the same factor, so the crossover stays. The open-loop gain at fast rose from 62 to 67 dB in
+    the pair deck, and the reconstruction error at fast fell from 1.58 to 1.20 mV (0.29 mV at typ).
+    But the residue nonlinearity at slow rose from 0.33 to 0.63 mV, almost all of it at the most
+    negative residue, where VOUTP sits 0.14 V above VSS, and one slow mismatch sample reached
+    0.89 mV. The change was reverted.
+29. Open: at slow the wake-up bench (input common mode 50 mV high) finds the late residues about 1 %
+    small, 2.2 mV input-referred. The cause is the CMFB amplifier, not the ringamps. With the input
+    common mode high, CORRECT settles at 0.86 V, and at each phi2 the injection capacitors (about
+    300 fF at VCM) pull it to about 0.56 V. The amplifier's 0.5 um triode tail (about 5 uA) slews
+    it back for the whole of phi2, so both outputs ramp down together at about 4 mV/ns while the
+    next stage samples. A wider tail slews faster but lowers the amplifier's gain: 2, 4 and 8 um
+    woke the stage at slow in 11 clocks, but cm_loop rose to 11.9 mV at fast (2 um) and 11.4 and
+    14.1 mV at slow (4 and 8 um), against 10 mV. More gain and more slew together (longer input and
+    load devices with the wider tail, or a reservoir capacitor on CORRECT) were not tried.
+30. At the crossed corners that the specification's ranges allow (sf and fs at 1.08 V, -40 C and
+    1.32 V, 85 C, ss hot and ff cold at both supply ends, with res and cap against the
+    transistors), the pair alone (pair_step, schematic with the estimated wiring) gives 0.002 to
+    0.033 mV, where the first cut gave 20 to 41 mV at 1.08 V and lost its operating point at ss
+    hot. The bias starts in 98 to 132 ns at every crossed corner. With the 1:1 stacks of note 28
+    the bench's operating point did not converge at sf, 1.32 V, 85 C; with the kept circuit it
+    did.
+
 ## Comparator, clock generator and DAC logic
 
 1. The threshold step arrived after the strobe at typical. The inverter driving the tracking PMOS
@@ -268,6 +344,26 @@ ideal sources stand in only for the bench's phases and loop break.
    16 to 24 fF on V1, CP and CN, against 4831 um2 and 465 fF with 24 to 31 fF for the committed
    script, and pair_step still gave 112 mV at typ. The shorter script was kept.
 
+6. The revised pair adds four cap_cmim coupling capacitors, drawn with the kit's cmim PCell in a
+   row over the gap between the NMOS and PMOS blocks and joined to their trunks by the kit's
+   via_stack PCell. The first placement was DRC clean and LVS matched, but the extracted pair had
+   46 to 60 mV of differential offset (long reads of +0.442 and -0.354 V at slow): Metal3 trunks
+   0.96 um apart over about 50 um put GN of one side between both sides' CP (4.9 fF each) and
+   GN of the other beside AZ (3.1 fF), and the floating gates turned that into offset.
+7. The second placement lets only quiet nets (supplies, VCM, the bias lines) or nothing sit on the
+   tracks and trunks beside GN, G2N and IN, keeps the two sides' V1 apart and shields the
+   capacitors' bottom plates with Metal4 on VSS. The extracted pair then met its row (0.16 to
+   0.23 mV) with long reads about 5 mV short of the schematic's (0.394 against 0.399 V). With the
+   minimum-width sleep pulls of ringamp note 26 it still meets its row (0.196, 0.282 and
+   0.049 mV at typ, slow and fast), but the long reads are +0.422 and -0.373 V at every corner,
+   24 mV of differential offset that the schematic (+/-0.399 V) does not have. Its wiring is 24 to
+   47 fF on V1, CP, CN, GN and G2N, against the 25 fF designed for, and coupling that is not
+   equal on the two sides (G2N of one side 1.3 fF to the other's azb, V1 of one side 2.7 fF to the
+   other's enb) is left from crossings and gate stubs. A mirror-image order of the capacitors cut
+   the V1 coupling between the sides but moved the trunks and brought 25 mV of offset back.
+8. KLayout's batch mode exits 0 when the script stops with an error, which left a stale GDS for
+   the extraction. The Makefile removes the GDS first and fails if none is written.
+
 ## Stage model
 
 The model (model/) solves each side's flip-around charge balance,
@@ -316,6 +412,16 @@ core at 16 levels that no fit uses. The spectrum bench runs a 4096-point coheren
    stage reaches the model's fit. In the clean-clone run this moved the agreement at fast from
    0.35 to 0.48 mV and the worst SNDR at typ from 51.8 to 50.2 dB. Which difference between the
    two netlists moved them was not isolated.
+
+9. With the revised ringamps the fit deck's four levels outside their segments (D = 0 at
+   +/-0.3 V, D = +1 at +0.05 V, D = -1 at -0.05 V) gave up to 3.5 mV of input-referred error at
+   slow, because a decision forced across a threshold kicks the summing nodes harder than any
+   real conversion; the fit took it for scatter (2.8 mV rms at slow, sample 1) and the worst SNDR
+   at typ was 53.3 dB. Every fit level now lies in its own segment (D = 0 at +/-0.08 and
+   +/-0.17 V, D = +/-1 at +/-0.22, 0.39, 0.57 and 0.76 V), which brought the worst SNDR at typ to
+   56.9 dB in the same circuit. At slow the fitted Cs/Cf still differs by about 1 % between the
+   sides. The fit deck changes its input on every conversion, and its output common mode differs
+   by up to 15 mV between levels; whether that explains the difference was not tested.
 
 ## Sequencer bench and flow
 

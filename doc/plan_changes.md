@@ -100,3 +100,36 @@ The frozen auto-zero noise is taken from .noise with the ringamps in auto-zero a
 nodes reset. The ringamp's noise during amplification is left out, because a ringamp that has
 settled in its dead zone has its output stage off, and ngspice has no periodic noise analysis to
 show what it adds before then.
+
+## Ringamp and its bias
+
+The first cut's dead zone came from diode stacks that did not fit in 1.08 V at ss, -40 C, and
+its internal stages sat in weak inversion at mid-rail while its output devices switched fully on,
+so at slow the output slewed faster than the first stage could turn round and the loop
+limit-cycled. The revised ringamp takes every current from the bias generator's reference I_ref
+(the beta-multiplier core with rsil, about 5 uA at typ), so the ratio of its internal poles to
+its output's slew and bandwidth follows the reference rather than the thresholds. The plan's
+replica loop for the dead zone is replaced by mirrors, and the AP devices now stand between diode
+loads.
+
+| stage | devices | current at the auto-zero point |
+|---|---|---|
+| 1 | PMOS 32/0.25 um on IN; NMOS 16/0.25 um on GN, coupled from IN by 150 fF and tied to VB1N in auto-zero | 16 I_ref |
+| 2 | PMOS 12/0.25 um on V1; NMOS 6/0.25 um on G2N, coupled from V1 by 96 fF and tied to VB1N in auto-zero; AP NMOS 8/0.5 um on VBN and PMOS 16/0.25 um on VBP between CP and CN; diode loads PMOS 16/0.35 um on CP and NMOS 4/0.35 um on CN | 6 I_ref, 2 I_ref in each load |
+| 3 | PMOS 4/0.35 um on CP and NMOS 1/0.35 um on CN, a quarter of the loads, with a head (PMOS 32/0.25 um on VB1P) and a tail (NMOS 16/0.25 um on VB1N) behind EN switches | I_ref/2 |
+
+In auto-zero IN is shorted to V1, so the stage-1 PMOS is diode-connected and carries what the
+NMOS mirror sets, and C_OS stores the trip point as before. In amplification the input moves the
+PMOS gate directly and the NMOS gate through its coupling, about 0.7 of it. The diode loads hold
+CP and CN one gate-source voltage from their rails, keep both nodes' poles fast and stage 2's gain
+near 1.7, so the approach to the final value is linear rather than a relay's. VBN and VBP
+come from class-AB stacks in the bias generator, each a copy of half a load under a copy of a
+quarter of an AP device, fed by I_ref, so that at balance each load carries 2 I_ref, each AP
+device 4 I_ref and the output stage I_ref/2 at every corner. The 1:4 load mirror, not the head and tail, sets the slewing
+current (34 to 58 uA); the head and tail cut the output stage off outside EN. The DZD devices
+stay as in the first cut. Every bias line carries 0.3 pF of cap_cmim.
+
+In sleep, IN is pulled to VDD, V1, CN, GN and G2N to VSS and CP to VDD, and the bias generator
+clamps its lines. The pulls on IN, GN and G2N are of minimum width, because those nodes float
+behind their capacitors while the ringamp runs and a wider pull's leakage ramped both outputs at
+fast. The pair and bias draw about 0.25 mW more than the first cut at typ.
