@@ -45,8 +45,10 @@ extracted in its own configuration. The stage benches simulate the schematic pai
 blocks as schematics with their estimated wire loads. The sndr and agreement rows come from the
 numpy stage model (model/) with parameters from block simulations at the same corner and sample.
 The row figures come from `signoff run` on signoff/stage.toml and signoff/ringamp_pair.toml in a
-fresh clone of this revision, the run made before it landed; CI runs the same checks. Both ended
-SIGNOFF OPEN: every failure is listed in signoff/pending with its reason.
+fresh clone of this revision, the run made before it landed, and the clean-clone CI run of the
+same code (`bash .ci/run` with an empty HOME) gave the same figures. The pair's configuration
+ended SIGNOFF PASS and the stage's SIGNOFF OPEN: every failure is listed in signoff/pending with
+its reason.
 
 | row | limit | typ | slow | fast | status |
 |---|---|---|---|---|---|
@@ -146,30 +148,33 @@ model. That [[fault]] entry waits in signoff/pending until the sndr row passes w
 signoff judges a catch only against a row that passes, and its fifteen spectrum runs would add
 about half an hour to CI.
 
-Run times of the row benches in the run before landing, one ngspice thread each (a command bench
-runs its decks one after another), from their run folders. Other simulations shared the 8 cores
-during that run, up to 14 threads at a time, so these are longer than in CI:
+Run times of the row benches in the clean-clone CI run, one ngspice thread each (a command bench
+runs its decks one after another), from their run folders, with eight runs at a time on 8 cores:
 
 | bench | runs | seconds a run |
 |---|---|---|
-| wakeup | 3 | 613 to 646 |
-| stage | 3 | 498 to 556 |
-| spectrum (capacitors, fit deck, thresholds, Ron, noise, model) | 3 corners x 5 samples | 309 to 490 |
-| power | 1 | 455 |
-| linearity | 3 corners and 8 samples at slow | up to 634 |
-| model (fit deck, thresholds, 16-level stage core) | 3 | over 600 |
-| cmfb | 3 | 242 to 268 |
-| settling (0.4 V and 0.8 V residues) | 3 | 242 to 268 |
-| stability | 3 | 132 to 182 |
-| powerdown | 1 | 144 |
-| flow (stock OpenROAD flow on 2 cores, then STA at slow and fast) | 1 | 91 |
-| startup | 3 | 12 to 16 |
+| model (fit deck, thresholds, 16-level stage core) | 3 | 522 to 597 |
+| wakeup | 3 | 510 to 552 |
+| linearity | 3 corners and 8 samples at slow | 53 to 486 |
+| power | 1 | 468 |
+| stage | 3 | 317 to 361 |
+| spectrum (capacitors, fit deck, thresholds, Ron, noise, model) | 3 corners x 5 samples | 228 to 351 |
+| cmfb | 3 | 267 to 317 |
+| settling (0.4 V and 0.8 V residues) | 3 | 196 to 246 |
+| stability | 3 | 136 to 174 |
+| powerdown | 1 | 160 |
+| flow (stock OpenROAD flow on 2 cores, then STA at slow and fast) | 1 | 73 |
+| startup | 3 | 16 to 19 |
 | logic | 1 | under 1 |
+| pair_step, extracted | 3 | 143 to 182 |
 
-The previous landing's `bash .ci/run` took 40 minutes, over the 30 minutes aimed at and within
-the 60 the project accepts. The settling bench now reads two more conversions of 0.8 V residues,
-about 60 % more time, and the model's benches (the fifteen spectrum runs and three model runs,
-each fitting the model again at its own corner and sample) remain the excess over 30 minutes.
+`bash .ci/run` took 47 minutes: the stage's rows 2313 s and its three faults 327 s, the pair's
+configuration with DRC, LVS, extraction, its row and its fault about 4 minutes. That is over the
+30 minutes aimed at and within the 60 the project accepts. The excess is the model's benches (the
+fifteen spectrum runs and three model runs, each fitting the model again at its own corner and
+sample) and the longer runs of the revised ringamps; the model runs, the linearity runs and the
+wake-up runs set the critical path. The linearity run of slow sample 4 stops at its operating
+point after 53 s.
 
 ## Tools
 

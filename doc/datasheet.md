@@ -17,7 +17,8 @@ are not met yet. Those rows are listed as open below, with their figures.
 ## Results
 
 Figures come from `signoff run` on signoff/stage.toml and signoff/ringamp_pair.toml in a fresh
-clone of this revision, the run made before it landed. "Schematic" is a transistor simulation with
+clone of this revision, the run made before it landed; the clean-clone CI run of the same code
+gave the same figures. "Schematic" is a transistor simulation with
 estimated wire loads, "extracted" one of the drawn pair with its extracted capacitance, and
 "model" the numpy stage model with parameters from block simulations at the same corner.
 
