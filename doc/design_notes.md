@@ -176,6 +176,11 @@ G2N.
     at typ also stopped at 1.55 us with "timestep too small" at the references with rshunt at
     1e12, and runs with 1e10. 100 pS to ground moves a floating gate by under 10 uV in an
     amplification.
+    Both are fixes at the benches' depth for one fault of the circuit: between the phases GN, G2N,
+    IN and V1 have no DC path. The clock-start source is repeated in twelve decks, and one slow
+    mismatch sample still finds no operating point. Open: the fix belongs in the ringamp, a state
+    between the phases in which those nodes are driven without disturbing the charge that
+    auto-zero stores, after which the start source and the lower rshunt can go.
 24. The reconstruction error at typ and fast is a gain error: residues come out 0.3 % (typ) and
     0.5 % (fast) smaller than ideal, about 55 dB of loop gain at fast, where the review's decks
     (R6-2) found 62 to 64 dB open-loop. The three stages are of low gain by design, since the
@@ -292,7 +297,8 @@ G2N.
    cost 36 s. With the default reltol and gear it converges and a clock costs about 15 s.
 4. At slow every whole-stage deck lost its operating point ("timestep too small"), from the
    floating gate nodes of the comparators' threshold networks. The sign-off configuration sets
-   rshunt = 1e12 for every deck, which draws about 1 pA a node.
+   rshunt = 1e12 for every deck, which draws about 1 pA a node (1e10 since the revised ringamp,
+   ringamp note 23).
 5. The stability window first ended at PHI2E's midpoint and so took in the start of the next
    stage's sampling, which moves the outputs by tens of millivolts (38 mV of apparent ripple at
    typical). The window now ends 0.2 ns before that midpoint.
@@ -322,7 +328,7 @@ G2N.
     with a CMFB load of 20/5 um. The committed netlist converges in every deck at every corner.
 14. The drawn pair's configuration first ran without rshunt, and pair_step lost its operating
     point at slow on the next stage's floating comparator gates, as the stage benches did before.
-    It now sets rshunt = 1e12 as the stage does.
+    It now sets rshunt as the stage does (1e10 since the revised ringamp).
 15. pair_step, the closed-loop transfer and the quiescent bench each carried their own copy of the
     pair's flip-around network, bias and next-stage load, and pair_step computed its settling
     error in the deck while the settling bench left it to measure.py. The network is now one
