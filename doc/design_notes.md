@@ -287,6 +287,28 @@ G2N.
    the wake-up bench at typ, lost an operating point or lost the typical reconstruction error
    (note 19 of the ringamp), so cm_loop at fast is open.
 
+9. Four attempts in two directions at the wake-up failure at slow (ringamp note 29), each run on the wake-up
+   bench at slow and the cmfb bench at typ (schematic, `signoff sim`, runs wk_* and cm_* of
+   2026-12-21), and none kept:
+   - A 1 pF reservoir on CORRECT, cut from the amplifier in phi2 and topped up in phi1, so that
+     the injection charge comes from the reservoir and nothing slews while the next stage
+     samples. The amplifier then settles the reservoir with a time constant of over 100 ns
+     (about 12 uS of transconductance through the integrator's 0.3 feedback factor into
+     1.3 pF), so after a +50 mV input step the output common mode crawled from 74 to 40 mV off
+     in eight clocks (cm_loop 47.5 mV at typ). 1.5 pF with a 1 um tail gave 40.4 mV, and the
+     same with 4.5 um amplifier channels 42.0 mV.
+   - The injection phases turned round: the far plates sit at CORRECT in phi1, while the
+     summing nodes are held, and the VCM reference moves them to VCM in phi2; the sense
+     capacitors hand over with their plates turned, so the integrator inverts. Nothing slews in
+     phi2, and the wake-up bench at slow met its row (12 clocks, late residues within 0.8 mV of
+     the ideal transfer). But a high input common mode now needs CORRECT below VCM (0.33 V at
+     typ for +50 mV), and the five-transistor amplifier's output stops about 0.43 V, where its
+     input device leaves saturation above the tail node, so cm_loop was 36.8 mV at typ. The
+     negative step settled to 5.7 mV.
+   Open: the turned phases are the direction to take, with an integrator whose output reaches
+   VCM - 0.3 V at slow (a second, inverting gain stage with the integrating capacitor as its
+   compensation) or a far-plate level in phi2 above VCM.
+
 ## Benches and simulation
 
 1. The stage bench first read each residue one clock early, so the record of clock 16 held the
