@@ -9,7 +9,7 @@ CORNER ?= typ
 # compiled PCell code stays in build/, so that two runs never write the kit's caches at once
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache klayout -zz
 
-.PHONY: all deps sequencer layout layout-png test pytest signoff pending logic flow model spectrum comparator readout crossed ringamp-transfer ringamp-loop ringamp-quiescent cputime clean
+.PHONY: all deps sequencer layout layout-png test pytest signoff pending logic flow model spectrum comparator readout crossed ringamp-transfer ringamp-loop ringamp-quiescent memory sine cputime clean
 
 all: sequencer
 
@@ -110,6 +110,13 @@ ringamp-quiescent: all
 	signoff sim signoff/stage.toml ringamp_quiescent --schematic --corner slow --samples 8 \
 		--out build/signoff/ringamp_quiescent.samples || status=1; \
 	exit $$status
+
+# whole stage core: memory of the previous conversion, and a coherent sine, three runs at a time
+memory: all
+	signoff sim signoff/stage.toml memory --corner typ,slow,fast -j 3 --out build/signoff/memory
+
+sine: all
+	signoff sim signoff/stage.toml sine --corner typ,slow,fast -j 3 --out build/signoff/sine
 
 # CPU seconds of one whole-stage clock: the stage bench simulates 25 clocks at typical
 cputime: all

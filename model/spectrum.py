@@ -26,7 +26,7 @@ def convert(stage, rng=None, level_dbfs=LEVEL_DBFS, cycles=CYCLES, points=POINTS
     signal, _ = tone(stage, level_dbfs, cycles, points)
     times = np.arange(points) / SAMPLE_RATE
     residue, decision = stage.sample(signal, times, rng)
-    return reconstruct(stage, residue, decision)
+    return reconstruct(stage.vref, residue, decision)
 
 
 def figures(samples, cycles=CYCLES):

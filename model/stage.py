@@ -106,8 +106,14 @@ class Stage:
         return self.residue(held_p, held_n, rng, late_p - late_n)
 
 
-def reconstruct(stage, residue, decision, bits=9):
-    """Input estimate from an ideal backend of fixed weight 2 that quantises the residue."""
-    step = 2 * stage.vref / 2**bits
-    code = np.clip(np.floor(residue / step + 0.5), -(2 ** (bits - 1)), 2 ** (bits - 1))
-    return (decision * stage.vref + code * step) / 2
+def reconstruct(vref, residue, decision, bits=9):
+    """Input estimate from an ideal backend of fixed weight 2 that quantises the residue.
+
+    bits=None keeps the residue as it is, for the stage's own error before the backend.
+    """
+    residue = np.asarray(residue, dtype=float)
+    decision = np.asarray(decision)
+    if bits is not None:
+        step = 2 * vref / 2**bits
+        residue = np.clip(np.floor(residue / step + 0.5), -(2 ** (bits - 1)), 2 ** (bits - 1)) * step
+    return (decision * vref + residue) / 2

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 
 import pytest
@@ -239,3 +240,97 @@ def test_cli_prints_the_figure(tmp_path, capsys):
     name, value = capsys.readouterr().out.split("=")
     assert name.strip() == "inl_mv"
     assert float(value) == pytest.approx(2.0, rel=0.03)
+
+
+# memory: each level after -FS and after +FS
+MEMORY_LEVELS = [-0.72 + 0.16 * k for k in range(10)]
+
+
+def memory_lines(carry=0.0, extra=None, levels=MEMORY_LEVELS, full=0.78):
+    """Records of the slot order -FS, L, +FS, L; the residue keeps `carry` of the previous input."""
+    lines = []
+    slot = 0
+    for level, vin in enumerate(levels):
+        for previous in (-full, full):
+            d = ideal_code(vin)
+            res = 2 * vin - d * VREF + carry * previous
+            if extra and extra[0] == level and previous > 0:
+                res += extra[1]
+            lines.append(sample_line(vin, res, tag="memory", slot=slot + 1, level=level,
+                                     previous=previous, time=(slot + 1) * 50e-9))
+            slot += 2
+    return lines
+
+
+def test_memory_is_half_the_residue_step_between_jumps():
+    value = measure.memory_mv(records(memory_lines(carry=1e-3), "memory"))
+    assert value == pytest.approx(0.78, rel=0.01)
+
+
+def test_memory_keeps_the_sign_of_each_level():
+    high = measure.memory_differences(records(memory_lines(carry=1e-3), "memory"))
+    low = measure.memory_differences(records(memory_lines(carry=-1e-3), "memory"))
+    assert all(difference > 0 for _, _, difference in high)
+    assert all(difference < 0 for _, _, difference in low)
+
+
+@pytest.mark.parametrize("level", [0, 9])
+@pytest.mark.parametrize("order", [1, -1])
+def test_memory_takes_the_worst_level(level, order):
+    lines = memory_lines(carry=1e-4, extra=(level, -4e-3))[::order]
+    assert measure.memory_mv(records(lines, "memory")) == pytest.approx(1.922, rel=0.01)
+
+
+def test_memory_report_names_every_level():
+    report = measure.memory_report(records(memory_lines(carry=1e-3), "memory"))
+    assert len(report) == 10
+    assert report[0].startswith("level: level=0 vin=-0.72000")
+
+
+def test_memory_needs_both_jumps():
+    lines = [line for line in memory_lines() if "level=4 " not in line or "previous=-" in line]
+    with pytest.raises(measure.RecordError, match="lacks"):
+        measure.memory_mv(records(lines, "memory"))
+
+
+def test_memory_needs_full_scale_jumps():
+    with pytest.raises(measure.RecordError, match="no full-scale jump"):
+        measure.memory_mv(records(memory_lines(full=0.5), "memory"))
+
+
+def test_memory_needs_eight_levels():
+    with pytest.raises(measure.RecordError, match="levels"):
+        measure.memory_mv(records(memory_lines(levels=MEMORY_LEVELS[::2]), "memory"))
+
+
+def test_memory_needs_all_segments():
+    with pytest.raises(measure.RecordError, match="segments"):
+        measure.memory_mv(records(memory_lines(levels=[0.3 + 0.05 * k for k in range(8)]), "memory"))
+
+
+def test_memory_refuses_a_level_held_at_two_inputs():
+    lines = memory_lines()
+    lines[3] = lines[3].replace("vin=-0.56", "vin=-0.55")
+    with pytest.raises(measure.RecordError, match="held at"):
+        measure.memory_mv(records(lines, "memory"))
+
+
+def test_memory_refuses_a_repeated_time():
+    lines = memory_lines()
+    lines[5] = re.sub(r"time=\S+", "time=2.5e-07", lines[5])
+    with pytest.raises(measure.RecordError, match="times"):
+        measure.memory_mv(records(lines, "memory"))
+
+
+def test_memory_cli_prints_levels_then_the_figure(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(memory_lines(carry=1e-3)) + "\njump: slot=0 vin=-0.78\n")
+    assert measure.main(["memory", str(log)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 11 and lines[-1].startswith("memory_mv = 0.78")
+
+
+def test_memory_cli_fails_on_a_garbled_record(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(memory_lines()[:-1] + ["memory: slot=40 level=9 vin=0.72 res="]) + "\n")
+    assert measure.main(["memory", str(log)]) == 1

@@ -182,7 +182,7 @@ def test_missing_signoff_environment_fails(monkeypatch):
 
 def test_reconstruct_clips_to_the_backend_range():
     stage = ideal_stage()
-    estimate = reconstruct(stage, np.array([5.0, -5.0]), np.array([0, 0]))
+    estimate = reconstruct(stage.vref, np.array([5.0, -5.0]), np.array([0, 0]))
     assert estimate == pytest.approx([0.4, -0.4])
 
 

@@ -12,6 +12,7 @@ import sys
 
 THRESHOLD_MARGIN = 0.010
 LEVEL_SPREAD = 0.005
+FULL_SCALE_JUMP = 0.9
 
 
 class RecordError(Exception):
@@ -201,6 +202,58 @@ def wakeup_clocks(records, tolerance=1e-3, function_limit=1.6e-3, tail=3):
     return first_good
 
 
+def memory_differences(records, minimum=8):
+    """(level, vin, difference) for each level: its reconstruction after +FS minus after -FS.
+
+    Each record is one conversion of a level, with the held input of the conversion before it
+    as `previous`, which must be at least 0.9 Vref from zero. Every level needs exactly one
+    conversion after each sign, at the same input within 5 mV, and the levels must cover all
+    three segments. The sampling times must rise from record to record.
+    """
+    levels = {}
+    last_time = None
+    for record in sorted(records, key=lambda record: need(record, "slot")[0]):
+        level, previous, time = need(record, "level", "previous", "time")
+        vin, res, d, vref = conversion(record)
+        if abs(previous) < FULL_SCALE_JUMP * vref:
+            raise RecordError(f"level {level:g} follows {previous} V, which is no full-scale jump")
+        if last_time is not None and time <= last_time:
+            raise RecordError(f"sampling times do not rise at level {level:g}: a measure failed")
+        last_time = time
+        after = levels.setdefault(int(level), {})
+        sign = 1 if previous > 0 else -1
+        if sign in after:
+            raise RecordError(f"level {level:g} is converted twice after the same jump")
+        after[sign] = (vin, d, (d * vref + res) / 2)
+    if len(levels) < minimum:
+        raise RecordError(f"{len(levels)} levels, at least {minimum} needed")
+
+    differences = []
+    segments = set()
+    for level in sorted(levels):
+        after = levels[level]
+        if set(after) != {-1, 1}:
+            raise RecordError(f"level {level} lacks a conversion after one of the jumps")
+        (vin_low, d_low, low), (vin_high, d_high, high) = after[-1], after[1]
+        if abs(vin_high - vin_low) > LEVEL_SPREAD:
+            raise RecordError(f"level {level} was held at {vin_low} V and {vin_high} V")
+        segments.update((d_low, d_high))
+        differences.append((level, (vin_low + vin_high) / 2, high - low))
+    if segments != {-1, 0, 1}:
+        raise RecordError(f"segments {sorted(segments)} seen, all of -1, 0, +1 needed")
+    return differences
+
+
+def memory_mv(records):
+    """Worst input-referred memory over the levels."""
+    return max(abs(difference) for _, _, difference in memory_differences(records)) * 1e3
+
+
+def memory_report(records):
+    return [f"level: level={level} vin={vin:.5f} difference_mv={difference * 1e3:.4f}"
+            for level, vin, difference in memory_differences(records)]
+
+
 FIGURES = {
     "stage": [("sample", "error_mv", stage_error_mv)],
     "linearity": [("sample", "inl_mv", inl_mv)],
@@ -210,6 +263,12 @@ FIGURES = {
     "stability": [("ripple", "ripple_mv", ripple_mv)],
     "cmfb": [("cm", "cm_error_mv", cm_error_mv)],
     "wakeup": [("wake", "clocks", wakeup_clocks)],
+    "memory": [("memory", "memory_mv", memory_mv)],
+}
+
+# lines printed ahead of the figures
+REPORTS = {
+    "memory": ("memory", memory_report),
 }
 
 
@@ -223,9 +282,15 @@ def main(argv=None):
         with open(path) as handle:
             lines = handle.readlines()
         values = [(name, figure(read_records(lines, tag))) for tag, name, figure in FIGURES[argv[0]]]
+        report = []
+        if argv[0] in REPORTS:
+            tag, lister = REPORTS[argv[0]]
+            report = lister(read_records(lines, tag))
     except (OSError, RecordError) as error:
         print(f"measure.py {argv[0]}: {error}", file=sys.stderr)
         return 1
+    for line in report:
+        print(line)
     for name, value in values:
         print(f"{name} = {value:.6g}")
     return 0
