@@ -6,9 +6,10 @@ Residue stage core: memory of the previous conversion, each level after -FS and 
 
 * Slot order -FS, L0, +FS, L0, -FS, L1, +FS, L1, ... with ten levels from -0.72 V to 0.72 V,
 * at least 40 mV from +/-Vref/4. Slot n is the conversion whose phi1 starts at 50 (warmup + n) ns.
-* Six warm-up clocks, which convert -FS: the outputs' common mode starts 0.2 to 0.47 V below its
-* final level and comes within 3 mV of it from the seventh conversion on at each corner, so the
-* first read level sees no start-up.
+* Six warm-up clocks, which convert -FS. From the operating point the outputs' common mode starts
+* 0.2 to 0.47 V low and comes within 10 mV of its final level by the sixth conversion at every
+* corner, so the first jump and the first read start from a settled common mode. The jumps
+* themselves move it by up to 8 mV.
 .param warmup=6 levels=10 full=0.78 first=-0.72 step=0.16 period=50n
 .param start={warmup * period + 1n}
 .csparam warmup={warmup}

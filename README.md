@@ -200,10 +200,16 @@ On a fresh machine, as root, with the kit under `$PDK_ROOT`:
 
 `make comparator`, `make readout CORNER=slow`, `make ringamp-transfer`, `make ringamp-loop`,
 `make ringamp-quiescent`, `make crossed` and `make cputime` run the block benches, the crossed
-corners and the timing of one whole-stage clock, which are kept out of CI. `make logic` runs the
-sequencer's testbench and reset test (logs in build/logic), `make flow` lays it out with the
-stock flow (build/flow, NUM_CORES cores, 2 by default, about a minute), and `make model
-CORNER=fast` and `make spectrum CORNER=typ` run the model's command benches at one corner.
+corners and the timing of one whole-stage clock, which are kept out of CI. `make memory` and
+`make sine` run two benches of the whole stage core at typ, slow and fast, three runs at a time
+(about 15 and 24 minutes). The memory bench converts ten levels each right after -FS and right
+after +FS and prints the worst input-referred difference (memory_mv). The sine bench converts
+64 samples of a coherent 9.6875 MHz sine at -0.5 dBFS and prints SNDR and SFDR before the
+backend's quantisation and through an ideal 9-bit backend. Their figures are in
+doc/design_notes.md. `make logic` runs the sequencer's testbench and reset test (logs in
+build/logic), `make flow` lays it out with the stock flow (build/flow, NUM_CORES cores, 2 by
+default, about a minute), and `make model CORNER=fast` and `make spectrum CORNER=typ` run the
+model's command benches at one corner.
 `make layout` writes the pair's GDS into build/gds and `make layout-png` redraws
 doc/ringamp_pair_layout.png. After `make signoff`, `python3 scripts/datasheet_plots.py` redraws
 the datasheet's curves from build/signoff/stage/spec.

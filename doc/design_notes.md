@@ -334,6 +334,66 @@ G2N.
     error in the deck while the settling bench left it to measure.py. The network is now one
     subcircuit (benches/lib/pair_flip_around.spice), and pair_step prints settle records for the
     same post script as the settling bench.
+16. The memory bench (benches/memory.sp, `make memory`) converts ten levels from -0.72 V to
+    0.72 V, each once right after a conversion of -0.78 V (-FS) and once right after +0.78 V
+    (+FS), and prints memory_mv, the worst input-referred difference (D Vref + residue)/2 after
+    +FS minus after -FS, with each level's difference in its post log. On the current circuit
+    (schematic with estimated wiring, run folders build/signoff/memory/spec/memory/typ, slow and
+    fast) it gives 0.099 mV at typ, 2.23 mV at slow and 0.92 mV at fast against the plan's
+    0.10 mV, so the target is met at typ with no margin and missed at slow and fast.
+
+    | level | typ | slow | fast |
+    |---|---|---|---|
+    | -0.72 V | +0.079 mV | +2.232 mV | +0.925 mV |
+    | -0.56 V | -0.004 mV | +0.415 mV | +0.200 mV |
+    | -0.40 V | +0.012 mV | -0.086 mV | +0.059 mV |
+    | -0.24 V | -0.084 mV | -0.681 mV | +0.005 mV |
+    | -0.08 V | -0.020 mV | -1.143 mV | -0.012 mV |
+    | +0.08 V | -0.008 mV | -1.069 mV | +0.005 mV |
+    | +0.24 V | -0.082 mV | -0.543 mV | +0.007 mV |
+    | +0.40 V | +0.012 mV | +0.006 mV | +0.064 mV |
+    | +0.56 V | -0.010 mV | +0.472 mV | +0.194 mV |
+    | +0.72 V | +0.099 mV | +2.204 mV | +0.911 mV |
+
+    The sampled inputs of a level agree within 9 uV after both jumps, so the memory is in the
+    residue. It is largest at the ends of the range with the same sign at both ends, so it is no
+    fixed fraction of the previous input, and at slow it also reaches -1.1 mV near zero input.
+    The ends agree with the 2.1 to 2.7 mV at slow and 0.7 to 0.9 mV at fast found for a jump
+    across the range (design review, R7-2). Each run took 830 to 865 s for 46 clocks, three runs
+    beside other simulations on 8 cores.
+17. The transistor sine bench (benches/sine.sp, `make sine`) converts 64 samples of a coherent
+    9.6875 MHz sine (31 cycles) at -0.5 dBFS, fed through 50 ohm of rsil a side, after six
+    warm-up clocks. Its post script (benches/post/sine.py) reconstructs each conversion with the
+    model's reconstruct and takes SNDR and SFDR with the model's spectrum figures, once as the
+    stage leaves the residue and once through an ideal 9-bit backend of weight 2. The record
+    format that the model will be compared with is described there. Schematic with estimated
+    wiring, run folders build/signoff/sine/spec/sine/typ, slow and fast:
+
+    | figure | typ | slow | fast | plan |
+    |---|---|---|---|---|
+    | sndr_db, before the backend | 63.53 | 62.21 | 57.11 | 65 min |
+    | sfdr_db, before the backend | 65.15 | 64.20 | 58.19 | 72 min |
+    | sndr_q_db, ideal 9-bit backend | 60.39 | 59.42 | 56.25 | |
+    | sfdr_q_db, ideal 9-bit backend | 66.36 | 65.07 | 58.18 | |
+
+    Both targets are missed at every corner. The largest spur is the third harmonic (bin 29 after
+    folding) at every corner. Before the backend the reconstruction differs from the sampled input
+    by 0.85, 1.24 and 1.76 mV rms at typ, slow and fast. Against the review's run of the same
+    stage (R7-1), SNDR before and after the backend is within 0.1 dB at typ and fast and 0.3 dB
+    lower at slow, and the review's SFDR (66.1, 65.3 and 58.2 dB) matches ours through the
+    backend within 0.3 dB. That run's deck is not in the project, so its sine phase and warm-up
+    are not known, and the 0.3 dB at slow, where the memory is largest, was not traced further.
+    Each run took 1316 to 1416 s for 70 clocks, three at a time beside other simulations.
+18. The memory deck first held its slot number on a node of its own (a B source with floor of
+    the time), and at fast the node sat a hair below the integer, so the level expression took
+    every -FS and +FS slot for the previous level (trial run at fast). The source now computes
+    the slot number from time inside its own expression.
+19. In a trial of the memory deck at fast and of the sine deck at typ, the measure that looks for
+    the first PHI2E fall after 45 ns found it near 100 ns, so the first conversion was read one
+    clock late and the next one twice. The reads now start after the six warm-up clocks, and the
+    memory and sine post scripts refuse sampling times that repeat or are not one clock apart,
+    so a missing edge fails the run instead of shifting the records. Why the first PHI2E fall
+    after the operating point goes missing was not looked into.
 
 ## Layout of the ringamp pair
 
