@@ -186,6 +186,11 @@ def test_reconstruct_clips_to_the_backend_range():
     assert estimate == pytest.approx([0.4, -0.4])
 
 
+def test_reconstruct_without_backend_keeps_the_residue():
+    estimate = reconstruct(0.8, np.array([0.1, 0.1, -0.3]), np.array([1, -1, 0]), None)
+    assert estimate == pytest.approx([0.45, -0.35, -0.15])
+
+
 def test_scatter_follows_the_differential_residual():
     zero = {"p": Polynomial([-0.19]), "n": Polynomial([-0.18])}
     found = []
