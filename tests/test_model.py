@@ -182,8 +182,13 @@ def test_missing_signoff_environment_fails(monkeypatch):
 
 def test_reconstruct_clips_to_the_backend_range():
     stage = ideal_stage()
-    estimate = reconstruct(stage, np.array([5.0, -5.0]), np.array([0, 0]))
+    estimate = reconstruct(stage.vref, np.array([5.0, -5.0]), np.array([0, 0]))
     assert estimate == pytest.approx([0.4, -0.4])
+
+
+def test_reconstruct_without_backend_keeps_the_residue():
+    estimate = reconstruct(0.8, np.array([0.1, 0.1, -0.3]), np.array([1, -1, 0]), None)
+    assert estimate == pytest.approx([0.45, -0.35, -0.15])
 
 
 def test_scatter_follows_the_differential_residual():
