@@ -29,7 +29,8 @@ Xw_vbp VBP 0 cparasitic c=20f
 Xw_vb1n VB1N 0 cparasitic c=20f
 Xw_vb1p VB1P 0 cparasitic c=20f
 
-.option rshunt=1e12
+* .noise fails under KLU, which the configuration selects for the transients
+.option rshunt=1e12 sparse
 .control
 op
 noise v(AMP_IN_P) vrefn dec 20 1k 100g
