@@ -43,13 +43,17 @@ Xw_phi1 PHI1 0 cparasitic c=150f
 Xw_phi1e PHI1E 0 cparasitic c=100f
 Xw_strobe STROBE 0 cparasitic c=20f
 
-.option rshunt=1e12
+* At slow the direct operating point failed in every run of the search, and in four of the six
+* gmin stepping failed as well before source stepping found it. Going straight to source
+* stepping gives the same thresholds sooner.
+.option rshunt=1e12 gminsteps=0
 .save v(QH) v(QBH) v(QL) v(QBL) v(VDD) v(PHI1E) v(PHI1)
 
 * Six halvings of +/-64 mV around each nominal threshold leave 2 mV, which is far inside the
 * stage's redundancy. Decisions are read in the second cycle, because at slow the low
 * comparator's first decision after reset is wrong. Each run starts a new plot, so the bounds
-* are kept in shell variables.
+* are kept in shell variables. The largest step is 1 ns, since the decisions need no finer grid
+* between the clock edges.
 .control
 set hlo = 0.136
 set hhi = 0.264
@@ -63,7 +67,7 @@ repeat 6
   alterparam vhigh = $hmidv
   alterparam vlow = $lmidv
   reset
-  tran 100p 100n
+  tran 100p 100n 0 1n
   let half = v(VDD)[0] / 2
   let qa = -1
   let qb = -1
