@@ -43,10 +43,7 @@ Xw_phi1 PHI1 0 cparasitic c=150f
 Xw_phi1e PHI1E 0 cparasitic c=100f
 Xw_strobe STROBE 0 cparasitic c=20f
 
-* At slow the direct operating point failed in every run of the search, and in four of the six
-* gmin stepping failed as well before source stepping found it. Going straight to source
-* stepping gives the same thresholds sooner.
-.option rshunt=1e12 gminsteps=0
+.option rshunt=1e12
 .save v(QH) v(QBH) v(QL) v(QBL) v(VDD) v(PHI1E) v(PHI1)
 
 * Six halvings of +/-64 mV around each nominal threshold leave 2 mV, which is far inside the

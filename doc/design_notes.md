@@ -334,6 +334,31 @@ G2N.
     error in the deck while the settling bench left it to measure.py. The network is now one
     subcircuit (benches/lib/pair_flip_around.spice), and pair_step prints settle records for the
     same post script as the settling bench.
+16. KLU did not speed up the stage-core decks. The fit deck at slow, sample 1, took 269 s of CPU
+    with KLU and 278 s with the sparse solver side by side, and its residues agreed within 12 uV.
+    ngspice's rusage shows why: 126 s of a 137 s run went into loading the devices and 7 s into
+    factoring and solving the matrix. KLU stays in both configurations, since the stage bench with
+    the sequencer ran in 387 s against 452 s at typ, and the noise deck selects the sparse solver
+    itself, because .noise fails under KLU.
+17. The whole-stage decks keep their 1 ns largest step. With 5 ns the fit deck's differential
+    residues moved by up to 1.7 mV at slow (sample 1, schematic), because the outputs still creep
+    between the clock edges. A larger step is kept only where nothing moves: the power-down bench
+    runs its 2.5 us of sleep with a 10 ns step (2.43624 uA against 2.43626 uA at fast, 98 s of CPU
+    against 168 s), and the sampling deck uses 100 ps in place of 10 ps (every Ron within 0.01 %
+    at slow and fast, 2.5 s against 12 to 14 s).
+18. The threshold search ran its six transients with a 100 ps largest step. With 1 ns it gives the
+    same thresholds at typ, slow and fast (sample 1), skews within 3 ps, in 44 to 57 s against 71
+    to 149 s, with eight simulations sharing the machine. At slow sample 2 the low threshold moved
+    from -201 to -199 mV, one step of the search's 2 mV resolution. At slow the direct operating
+    point fails in every run of the search and gmin stepping finds it. Skipping gmin stepping
+    gained nothing once the step was 1 ns, and at slow sample 2 source stepping then failed and
+    the deck stopped, so gmin stepping stays.
+19. The fit deck's output common mode is still settling when its first level is read, so its
+    warm-up can't be shortened. With four warm-up clocks in place of six, both outputs of level 0
+    read 25 mV lower and its differential residue moved by 0.8 mV, and the shift shrinks by a factor
+    of about 0.57 a clock (slow, sample 1). Extrapolated, level 0 still sits about 12 mV off its
+    final common mode after six clocks, close to the spread of up to 15 mV between levels in stage
+    model note 9.
 
 ## Layout of the ringamp pair
 
