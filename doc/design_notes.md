@@ -349,10 +349,11 @@ G2N.
 18. The threshold search ran its six transients with a 100 ps largest step. With 1 ns it gives the
     same thresholds at typ, slow and fast (sample 1), skews within 3 ps, in 44 to 57 s against 71
     to 149 s, with eight simulations sharing the machine. At slow sample 2 the low threshold moved
-    from -201 to -199 mV, one step of the search's 2 mV resolution. At slow the direct operating
-    point fails in every run of the search and gmin stepping finds it. Skipping gmin stepping
-    gained nothing once the step was 1 ns, and at slow sample 2 source stepping then failed and
-    the deck stopped, so gmin stepping stays.
+    from -201 to -199 mV, one step of the search's 2 mV resolution, which moves that sample's SNDR
+    from 55.198 to 55.192 dB and its SFDR from 63.11 to 63.09 dB (model, same block records
+    otherwise). At slow the direct operating point fails in every run of the search and gmin
+    stepping finds it. Skipping gmin stepping gained nothing once the step was 1 ns, and at slow
+    sample 2 source stepping then failed and the deck stopped, so gmin stepping stays.
 19. The fit deck's output common mode is still settling when its first level is read, so its
     warm-up can't be shortened. With four warm-up clocks in place of six, both outputs of level 0
     read 25 mV lower and its differential residue moved by 0.8 mV, and the shift shrinks by a factor
