@@ -148,33 +148,46 @@ model. That [[fault]] entry waits in signoff/pending until the sndr row passes w
 signoff judges a catch only against a row that passes, and its fifteen spectrum runs would add
 about half an hour to CI.
 
-Run times of the row benches in the clean-clone CI run, one ngspice thread each (a command bench
-runs its decks one after another), from their run folders, with eight runs at a time on 8 cores:
+Run times of the row benches, one ngspice thread each (a command bench runs its decks one after
+another), from their run folders. The previous revision's figures come from its clean-clone CI run
+with eight runs at a time on 8 cores. This revision's come from one run of each bench at its
+slowest corner while other simulations kept the 8 cores overloaded (load 7 to 10), so they run
+high by about 0 to 40 % against the same benches unchanged.
 
-| bench | runs | seconds a run |
-|---|---|---|
-| model (fit deck, thresholds, 16-level stage core) | 3 | 522 to 597 |
-| wakeup | 3 | 510 to 552 |
-| linearity | 3 corners and 8 samples at slow | 53 to 486 |
-| power | 1 | 468 |
-| stage | 3 | 317 to 361 |
-| spectrum (capacitors, fit deck, thresholds, Ron, noise, model) | 3 corners x 5 samples | 228 to 351 |
-| cmfb | 3 | 267 to 317 |
-| settling (0.4 V and 0.8 V residues) | 3 | 196 to 246 |
-| stability | 3 | 136 to 174 |
-| powerdown | 1 | 160 |
-| flow (stock OpenROAD flow on 2 cores, then STA at slow and fast) | 1 | 73 |
-| startup | 3 | 16 to 19 |
-| logic | 1 | under 1 |
-| pair_step, extracted | 3 | 143 to 182 |
+| bench | runs in CI | previous revision, seconds a run | this revision, seconds (corner) |
+|---|---|---|---|
+| model (fit deck, thresholds, 16-level stage core) | 3 | 522 to 597 | 740 (slow) |
+| wakeup | 3 | 510 to 552 | 726 (slow) |
+| linearity | 3 corners and 8 samples at slow | 53 to 486 | 578 (slow) |
+| power | 1 | 468 | 671 (typ) |
+| stage | 3, and 1 for the capacitor fault | 317 to 361 | 416 (slow) |
+| spectrum (capacitors, fit deck, thresholds, Ron, noise, model) | 3 corners x 5 samples | 228 to 351 | 359 (slow, sample 1) |
+| cmfb | 3 | 267 to 317 | 364 (slow) |
+| settling (0.4 V and 0.8 V residues) | 3 | 196 to 246 | 341 (slow) |
+| stability | 3 | 136 to 174 | 173 (slow) |
+| powerdown | 1 | 160 | 105 (fast) |
+| flow (stock OpenROAD flow on 2 cores, then STA at slow and fast) | 1 | 73 | not rerun |
+| startup | 3, and 3 for the bias fault | 16 to 19 | 27 (slow) |
+| logic | 2 | under 1 | not rerun |
+| pair_step, extracted | 3 | 143 to 182 | 304 (slow) |
 
-`bash .ci/run` took 47 minutes: the stage's rows 2313 s and its three faults 327 s, the pair's
-configuration with DRC, LVS, extraction, its row and its fault about 4 minutes. That is over the
-30 minutes aimed at and within the 60 the project accepts. The excess is the model's benches (the
-fifteen spectrum runs and three model runs, each fitting the model again at its own corner and
-sample) and the longer runs of the revised ringamps; the model runs, the linearity runs and the
-wake-up runs set the critical path. The linearity run of slow sample 4 stops at its operating
-point after 53 s.
+Summed over its runs, the previous revision's CI took about 284 minutes of one thread, and
+`bash .ci/run` took 47 minutes on 8 cores. This revision saves about 25 of those thread-minutes:
+the threshold search runs with a 1 ns largest step (about 50 s less in each of the 18 model and
+spectrum runs), the sampling deck with 100 ps (10 s less in each spectrum run) and the power-down
+bench with 10 ns through its sleep (70 s), and KLU runs the decks with the sequencer about 11 %
+faster (the stage bench at typ in 414 s of CPU against 468 s), while it gives the stage-core decks
+nothing and slows the extracted pair, which stays on the sparse solver. One CI run therefore takes
+about 260 thread-minutes, which is over the 180 that CI allows. The longest run is the model bench
+at slow, about 540 s in the previous run's conditions and 740 s in today's, within the 15 minutes
+allowed for one run.
+
+Most of the time is in the eleven linearity runs (about 78 thread-minutes), the fifteen spectrum
+runs (about 58, four fifths of it in the fit deck), the three wake-up runs (about 27) and the three
+model runs (about 26). ngspice spends 92 % of a stage-core run evaluating the devices, the
+whole-stage decks need their 1 ns step and their warm-up clocks (doc/design_notes.md, benches notes
+16 to 19), and they save only a few nodes each, so what is left to cut is the number of whole-stage
+clocks simulated in CI. The linearity run of slow sample 4 stops at its operating point after 53 s.
 
 ## Tools
 

@@ -334,12 +334,15 @@ G2N.
     error in the deck while the settling bench left it to measure.py. The network is now one
     subcircuit (benches/lib/pair_flip_around.spice), and pair_step prints settle records for the
     same post script as the settling bench.
-16. KLU did not speed up the stage-core decks. The fit deck at slow, sample 1, took 269 s of CPU
-    with KLU and 278 s with the sparse solver side by side, and its residues agreed within 12 uV.
-    ngspice's rusage shows why: 126 s of a 137 s run went into loading the devices and 7 s into
-    factoring and solving the matrix. KLU stays in both configurations, since the stage bench with
-    the sequencer ran in 387 s against 452 s at typ, and the noise deck selects the sparse solver
-    itself, because .noise fails under KLU.
+16. KLU speeds up only the decks with the sequencer. Side by side, the stage bench at typ took 414
+    s of CPU with KLU and 468 s with the sparse solver (0.962622 against 0.962611 mV), but the fit
+    deck at slow, sample 1, took 269 s with KLU and 278 s without, with residues within 12 uV.
+    ngspice's rusage shows why: 126 s of a 137 s stage-core run went into loading the devices and 7
+    s into factoring and solving the matrix. On the extracted pair KLU was far slower, and
+    pair_step at slow had not finished after 1150 s of CPU, where the sparse solver took 304 s for
+    the same 0.282 mV. The stage's configuration therefore uses KLU and the pair's does not, and
+    the noise deck selects the sparse solver itself, because .noise fails under KLU. Once the stage
+    benches simulate the extracted pair, KLU must be timed on them again.
 17. The whole-stage decks keep their 1 ns largest step. With 5 ns the fit deck's differential
     residues moved by up to 1.7 mV at slow (sample 1, schematic), because the outputs still creep
     between the clock edges. A larger step is kept only where nothing moves: the power-down bench
