@@ -76,6 +76,28 @@ def test_linearity_needs_32_inputs():
         measure.inl_mv(records(residues(per_segment=7)))
 
 
+# offset and gain of the fitted line
+@pytest.mark.parametrize("offset", [3e-3, -5e-3])
+def test_offset_is_input_referred_with_its_sign(offset):
+    lines = residues(gain=2 * 0.995, offset=offset)
+    assert measure.offset_mv(records(lines)) == pytest.approx(offset / (2 * 0.995) * 1e3, rel=1e-6)
+
+
+def test_gain_of_the_fit():
+    assert measure.fitted_gain(records(residues(gain=1.98, offset=0.01))) == pytest.approx(1.98, rel=1e-9)
+
+
+def test_offset_needs_32_inputs():
+    with pytest.raises(measure.RecordError):
+        measure.offset_mv(records(residues(per_segment=7, offset=0.01)))
+
+
+def test_offset_refuses_an_inverted_residue():
+    lines = [sample_line(vin, -(2 * vin - ideal_code(vin) * VREF)) for vin in inputs(11)]
+    with pytest.raises(measure.RecordError):
+        measure.offset_mv(records(lines))
+
+
 # reconstruction error
 def test_offset_alone_gives_zero_error():
     lines = residues(offset=0.01, per_segment=3)
@@ -237,9 +259,10 @@ def test_cli_prints_the_figure(tmp_path, capsys):
     log = tmp_path / "run.log"
     log.write_text("\n".join(residues(delta=0.01)) + "\n")
     assert measure.main(["linearity", str(log)]) == 0
-    name, value = capsys.readouterr().out.split("=")
-    assert name.strip() == "inl_mv"
-    assert float(value) == pytest.approx(2.0, rel=0.03)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(figures) == ["inl_mv", "offset_mv", "gain"]
+    assert float(figures["inl_mv"]) == pytest.approx(2.0, rel=0.03)
+    assert float(figures["gain"]) == pytest.approx(2.01, rel=0.01)
 
 
 # memory: each level after -FS and after +FS

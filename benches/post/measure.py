@@ -99,16 +99,31 @@ def fit_line(xs, ys, what):
     return mean_x, mean_y, slope
 
 
-def inl_mv(records, minimum=32):
-    """Fit r = G (vin - D Vref/2) + O; worst deviation over G, input-referred."""
+def residue_line(records, minimum=32):
+    """Fit r = G (vin - D Vref/2) + O over all three segments: G, O and the points."""
     samples = conversions(records, minimum)
     xs = [vin - d * vref / 2 for vin, res, d, vref in samples]
     ys = [res for vin, res, d, vref in samples]
     mean_x, mean_y, gain = fit_line(xs, ys, "inputs")
     if gain <= 0:
         raise RecordError(f"fitted gain {gain} is not positive")
-    offset = mean_y - gain * mean_x
+    return gain, mean_y - gain * mean_x, xs, ys
+
+
+def inl_mv(records, minimum=32):
+    """Worst deviation from the fitted line over G, input-referred."""
+    gain, offset, xs, ys = residue_line(records, minimum)
     return max(abs(y - gain * x - offset) for x, y in zip(xs, ys)) / gain * 1e3
+
+
+def offset_mv(records, minimum=32):
+    """The fitted line's offset O/G, input-referred, with its sign."""
+    gain, offset, _, _ = residue_line(records, minimum)
+    return offset / gain * 1e3
+
+
+def fitted_gain(records, minimum=32):
+    return residue_line(records, minimum)[0]
 
 
 def settling_error_mv(records):
@@ -256,7 +271,8 @@ def memory_report(records):
 
 FIGURES = {
     "stage": [("sample", "error_mv", stage_error_mv)],
-    "linearity": [("sample", "inl_mv", inl_mv)],
+    "linearity": [("sample", "inl_mv", inl_mv), ("sample", "offset_mv", offset_mv),
+                  ("sample", "gain", fitted_gain)],
     "settling": [("settle", "error_mv", settling_error_mv)],
     "settling_full": [("settle", "error_mv", settling_error_mv),
                       ("settle_full", "full_swing_mv", settling_error_mv)],
