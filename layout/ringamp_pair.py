@@ -78,6 +78,7 @@ for words in instances:
     sides.append(lambda net, mapping=mapping, prefix=words[0]: mapping.get(net, prefix + '.' + net))
 rail = {'nmos': sides[0]('VSS'), 'pmos': sides[0]('VDD')}
 floating = {side(net) for side in sides for net in FLOATING}
+twins = {side(net): other(net) for net in FLOATING for side, other in (sides, sides[::-1])}
 quiet = {side(net) for side in sides for net in QUIET}
 apart = [{side(net) for side in sides} for net in APART]
 
@@ -224,7 +225,10 @@ for net, groups_of_net in points.items():
 
 # capacitors in one row over the gap between the NMOS and PMOS blocks
 # All four plate nets cross that gap on their trunks, so the plates take no route of their own.
-plates = []
+# The row is a mirror image about its middle (side P on the left, N on the right, the first
+# capacitor innermost), and the trunks of a plate and its twin are chosen together so that
+# both nets get the same length of track.
+pairs = []
 for capacitor in capacitors:
     members = []
     for side in sides:
@@ -235,33 +239,83 @@ for capacitor in capacitors:
                                                      'l': '%gu' % (capacitor['l'] / 1000)}),
                         'w': capacitor['w'], 'l': capacitor['l'], 'plus': plus, 'minus': minus,
                         'wanted': (medians[plus] + medians[minus]) / 2})
-    plates.append(sorted(members, key=lambda member: member['wanted']))
-plates = [member for members in sorted(plates, key=lambda members: sum(m['wanted'] for m in members))
-          for member in members]
+    pairs.append(members)
+plates = [members[0] for members in reversed(pairs)] + [members[1] for members in pairs]
 row_width = sum(member['w'] for member in plates) + CAP_GAP * max(0, len(plates) - 1)
-x = sum(member['wanted'] for member in plates) / max(1, len(plates)) - row_width / 2
+center = int(round(sum(member['wanted'] for member in plates) / max(1, len(plates)) / TRUNK)) * TRUNK
+x = center - row_width // 2
 for member in plates:
     member['x'] = int(round(x / 10)) * 10
     x += member['w'] + CAP_GAP
 
 trunks = {}
+# Metal3 lines on the NMOS rail in the slots on both sides of every floating trunk, so that a
+# floating net's trunk sees the same shield on both sides of the pair instead of whatever trunk
+# its median put next to it.
+shields = {}
 
 
 def fits(net, slot):
     taken = {x // TRUNK: other for other, x in trunks.items()}
-    return slot not in taken and all(neighbours(net, taken[side]) for side in (slot - 1, slot + 1) if side in taken)
+    taken.update({side: rail['nmos'] for side in shields})
+    if slot in taken or not all(neighbours(net, taken[side]) for side in (slot - 1, slot + 1) if side in taken):
+        return False
+    if net in floating:
+        return all(side not in taken or side in shields for side in (slot - 1, slot + 1))
+    return True
 
 
-for member in plates:
-    left, right = member['x'], member['x'] + member['w']
-    slots = range((left - PLATE + 350) // TRUNK + 1, (right + PLATE - 350) // TRUNK + 1)
-    free = [slot for slot in slots if fits(member['minus'], slot)]
-    slot = min(free, key=lambda other: abs(other * TRUNK - medians[member['minus']]))
-    trunks[member['minus']] = slot * TRUNK
+def place(net, slot):
+    trunks[net] = slot * TRUNK
+    if net in floating:
+        for side in (slot - 1, slot + 1):
+            shields.setdefault(side, set()).add(net)
+
+
+def track_length(net, slot):
+    return sum(max(xs + [slot * TRUNK]) - min(xs + [slot * TRUNK]) for xs in points[net])
+
+
+def remove(net):
+    slot = trunks.pop(net) // TRUNK
+    for side in (slot - 1, slot + 1):
+        if side in shields:
+            shields[side].discard(net)
+            if not shields[side]:
+                del shields[side]
+
+
+def place_twins(first, second):
+    """the two slots, each over its own plate, that give both nets the most equal track length"""
+    choices = []
+    for slot in first['slots']:
+        if not fits(first['net'], slot):
+            continue
+        place(first['net'], slot)
+        for other in second['slots']:
+            if fits(second['net'], other):
+                lengths = track_length(first['net'], slot), track_length(second['net'], other)
+                choices.append((abs(lengths[0] - lengths[1]) + 0.2 * sum(lengths), slot, other))
+        remove(first['net'])
+    if not choices:
+        raise SystemExit('no trunk slots for %s and %s' % (first['net'], second['net']))
+    score, slot, other = min(choices)
+    place(first['net'], slot)
+    place(second['net'], other)
+    return slot, other
+
+
+for members in pairs:
     # the top plate's stack keeps its TopMetal1 pad over its own capacitor and its Metal5 pad clear of the plate's
-    slots = range((left + 820) // TRUNK + 1, (right - 820) // TRUNK + 1)
-    free = [other for other in slots if fits(member['plus'], other) and abs(other - slot) >= 2]
-    trunks[member['plus']] = min(free, key=lambda other: abs(other * TRUNK - medians[member['plus']])) * TRUNK
+    bottoms = [{'net': member['minus'], 'slots': range((member['x'] - PLATE + 350) // TRUNK + 1,
+                                                       (member['x'] + member['w'] + PLATE - 350) // TRUNK + 1)}
+               for member in members]
+    chosen = place_twins(*bottoms)
+    tops = [{'net': member['plus'], 'slots': [other for other in range((member['x'] + 820) // TRUNK + 1,
+                                                                        (member['x'] + member['w'] - 820) // TRUNK + 1)
+                                              if abs(other - slot) >= 2]}
+            for member, slot in zip(members, chosen)]
+    place_twins(*tops)
 
 for net in sorted(points, key=lambda n: (n not in pair_ports, n)):
     if net in trunks or len(points[net]) < 2 and net not in pair_ports:
@@ -270,7 +324,7 @@ for net in sorted(points, key=lambda n: (n not in pair_ports, n)):
     free = [slot for slot in range(cell_width // TRUNK + 8) if fits(net, slot)]
     if not free:
         raise SystemExit('no room for the Metal3 trunk of %s' % net)
-    trunks[net] = min(free, key=lambda slot: (abs(slot - wanted), slot)) * TRUNK
+    place(net, min(free, key=lambda slot: (abs(slot - wanted), slot)))
 missing = [net for net in pair_ports if net not in trunks]
 if missing:
     raise SystemExit('ports with no device in the layout: %s' % ' '.join(missing))
@@ -285,23 +339,41 @@ for channel in channels:
         if right - left < 800:
             left, right = (left + right) // 20 * 10 - 400, (left + right) // 20 * 10 + 400
         spans.append((left, right, net))
-    used, tracks = [], {}
+    # In an A B B A group side A's gate and terminals reach further than side B's, so a floating
+    # net's track and its twin's both take the span of the two together.
+    reach = {net: (left, right) for left, right, net in spans}
+    spans = [(min(left, reach.get(twins.get(net), (left,))[0]), max(right, reach.get(twins.get(net), (0, right))[1]), net)
+             for left, right, net in spans]
+    used, tracks, guards = [], {}, []
+
+    def free(track, left, right):
+        return track >= len(used) or not any(end + 260 > left and start < right + 260
+                                             for start, end, other in used[track])
 
     def clear(track, left, right, net):
-        if track >= len(used):
-            return True
-        if any(end + 260 > left and start < right + 260 for start, end, other in used[track]):
+        if not free(track, left, right):
             return False
         return all(neighbours(net, other) for side in (track - 1, track + 1) if 0 <= side < len(used)
                    for start, end, other in used[side] if end > left and start < right)
 
+    # A floating net's track lies between two rail tracks over its whole span. They reach on to
+    # the Metal3 shields beside its trunk, which tie them to the rail.
     for left, right, net in sorted(spans):
-        track = next(t for t in range(len(used) + 2) if clear(t, left, right, net))
-        while len(used) <= track:
+        if net in floating:
+            wide = (min(left, trunks[net] - TRUNK - 300), max(right, trunks[net] + TRUNK + 300))
+            track = next(t for t in range(1, len(used) + 3)
+                         if free(t, left, right) and free(t - 1, *wide) and free(t + 1, *wide))
+        else:
+            track = next(t for t in range(len(used) + 2) if clear(t, left, right, net))
+        while len(used) <= track + (net in floating):
             used.append([])
         used[track].append((left, right, net))
         tracks[net] = (track, left, right)
-    assigned.append((tracks, len(used)))
+        if net in floating:
+            for side in (track - 1, track + 1):
+                used[side].append(wide + (rail['nmos'],))
+                guards.append((side, wide, trunks[net]))
+    assigned.append((tracks, len(used), guards))
 
 
 def box(layer, left, bottom, right, top_edge):
@@ -315,6 +387,8 @@ def via(layer, x, y):
 # rows from the bottom: gate channel, gate bars, devices, source and drain channel
 y = 0
 trunk_ys = {}
+shield_ys = {}
+rail_tracks = []
 blocks = {'nmos': [], 'pmos': []}
 strips = {'nmos': [], 'pmos': []}
 for index, (kind, row) in enumerate(rows):
@@ -327,13 +401,21 @@ for index, (kind, row) in enumerate(rows):
     drain_channel = base + max(strip.top for m in row for strip in m['variant']['strips']) + 400
     blocks[kind].append((y, drain_channel + upper[1] * TRACK))
 
-    for (tracks, count), start in ((lower, gate_channel), (upper, drain_channel)):
+    for (tracks, count, guards), start in ((lower, gate_channel), (upper, drain_channel)):
+        for track, (left, right), trunk in guards:
+            level = start + track * TRACK + TRACK // 2
+            box(METAL2, left, level - 100, right, level + 100)
+            for x in (trunk - TRUNK, trunk + TRUNK):
+                via(VIA2, x, level)
+                shield_ys.setdefault(x // TRUNK, []).append(level)
         for net, (track, left, right) in tracks.items():
             level = start + track * TRACK + TRACK // 2
             box(METAL2, left, level - 100, right, level + 100)
             if net in trunks:
                 via(VIA2, trunks[net], level)
                 trunk_ys.setdefault(net, []).append(level)
+            if net == rail['nmos']:
+                rail_tracks.append((level, left, right))
 
     for member in row:
         variant = member['variant']
@@ -440,12 +522,17 @@ holes = db.Region()
 for instance in top.each_inst():
     if instance.cell.name.startswith('via_stack'):
         holes.insert(instance.bbox_per_layer(metal4).enlarged(CLEARANCE))
-shield -= holes
+# holes closer than the Metal4 width become one, so that no sliver is left between twin stacks
+shield -= holes.sized(300).sized(-300)
 ground_stack = fixed_cell('via_stack', {'b_layer': 'Metal3', 't_layer': 'Metal4'})
 level = middle + reach - SHIELD
 top.insert(db.CellInstArray(ground_stack.cell_index(), db.Trans(trunks[rail['nmos']], level)))
 trunk_ys[rail['nmos']].append(level)
 top.shapes(metal4).insert(shield)
+
+# a floating trunk and its twin's over the same height
+for net, twin in twins.items():
+    trunk_ys[net] += [min(trunk_ys[twin]), max(trunk_ys[twin])]
 
 # trunks and port labels
 for net, x in trunks.items():
@@ -456,6 +543,19 @@ for net, x in trunks.items():
     if net in pair_ports:
         box(METAL3_PIN, x - 100, high - 400, x + 100, high)
         top.shapes(layout.layer(*METAL3_TEXT)).insert(db.Text(net, db.Trans(x, high - 200)))
+# shields, each reaching down or up to the nearest NMOS rail track under it
+for slot, nets in sorted(shields.items()):
+    x = slot * TRUNK
+    low = min(min(trunk_ys[net]) for net in nets) - 150
+    high = max(max(trunk_ys[net]) for net in nets) + 150
+    low, high = min([low] + [level - 150 for level in shield_ys.get(slot, [])]), max([high] + [level + 150 for level in shield_ys.get(slot, [])])
+    under = [level for level, left, right in rail_tracks if left + 300 <= x <= right - 300]
+    if not under:
+        raise SystemExit('no rail track under the shield at %.2f um' % (x / 1000))
+    level = min(under, key=lambda level: max(low - level, level - high, 0))
+    via(VIA2, x, level)
+    box(METAL3, x - 100, min(low, level - 150), x + 100, max(high, level + 150))
+
 outline = top.bbox()
 os.makedirs(os.path.dirname(OUTPUT) or '.', exist_ok=True)
 layout.write(OUTPUT)
