@@ -123,6 +123,9 @@ def main(argv=None):
     parser.add_argument("extracted", nargs="?", default="build/extracted/ringamp_pair.spice")
     parser.add_argument("--amplifier", default="circuits/ringamp.spice")
     parser.add_argument("--pair", default="circuits/ringamp_pair.spice")
+    parser.add_argument("--names", nargs=2, default=["ringamp", "ringamp_pair"], metavar=("AMPLIFIER", "PAIR"),
+                        help="subcircuit names of the amplifier and the pair")
+    parser.add_argument("--nets", nargs="+", default=list(FLOATING), help="nets of the amplifier to compare")
     parser.add_argument("--all", action="store_true", help="list every neighbour, not only unequal ones")
     parser.add_argument("--threshold", type=float, default=0.05, help="fF below which a difference is not listed")
     args = parser.parse_args(argv)
@@ -133,8 +136,8 @@ def main(argv=None):
             pair_text = handle.read()
         with open(args.extracted) as handle:
             couplings = read_capacitors(handle.read())
-        sides = sides_of(amplifier_text, pair_text)
-        rows = coupling_table(couplings, sides)
+        sides = sides_of(amplifier_text, pair_text, *args.names)
+        rows = coupling_table(couplings, sides, args.nets)
     except (OSError, NetlistError) as error:
         print(f"pair_coupling.py: {error}", file=sys.stderr)
         return 1
@@ -145,7 +148,7 @@ def main(argv=None):
             print(f"{net:<5} {other:<20} {p:8.3f} {n:8.3f} {p - n:8.3f}")
     print()
     print(f"{'net':<5} {'P fF':>8} {'N fF':>8}")
-    for net, p, n in totals(couplings, sides):
+    for net, p, n in totals(couplings, sides, [net for net in INTERNAL if any(sides[0](net) in key for key in couplings)]):
         print(f"{net:<5} {p:8.2f} {n:8.2f}")
     worst = max(rows, key=lambda row: abs(row[2] - row[3]))
     print()
