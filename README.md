@@ -40,9 +40,10 @@ stage. The datasheet is doc/datasheet.md.
 ## Results
 
 The ringamp pair is drawn (layout/ringamp_pair.py), DRC clean and LVS matched, and simulated
-extracted in its own configuration. The stage benches simulate the schematic pair, which carries
-25 fF of estimated wiring on each of its internal nodes (V1, CP, CN, GN, G2N), and the other
-blocks as schematics with their estimated wire loads. The sndr and agreement rows come from the
+extracted in its own configuration. The figures below were taken with the schematic pair in the
+stage benches, which carries 25 fF of estimated wiring on each of its internal nodes (V1, CP, CN,
+GN, G2N), and the other blocks as schematics with their estimated wire loads. signoff/stage.toml
+now simulates the extracted pair in every stage bench (see below). The sndr and agreement rows come from the
 numpy stage model (model/) with parameters from block simulations at the same corner and sample.
 The row figures come from `signoff run` on signoff/stage.toml and signoff/ringamp_pair.toml in a
 fresh clone of this revision, the run made before it landed, and the clean-clone CI run of the
@@ -63,7 +64,7 @@ its reason.
 | ringamp_stability (stability bench) | 0.1 mV | 0.037 | 0.040 | 0.059 | met |
 | cm_loop (cmfb bench) | 10 mV | 8.96 | 5.07 | 7.87 | met |
 | bias_startup (startup bench) | 200 ns | 117 | 178 | 62 | met |
-| pair_settling (pair_step bench, extracted pair alone) | 1 mV | 0.196 | 0.282 | 0.049 | met |
+| pair_settling (pair_step bench, extracted pair alone, shielded floating nets) | 1 mV | 0.161 | 0.363 | 0.058 | met |
 | sndr (spectrum bench, model, worst of 5 samples) | 58 dB min | 56.9 | 50.2 | 52.8 | missed |
 | sfdr, stretch (spectrum bench, model, worst of 5 samples) | 70 dB min | 63.7 | 57.9 | 59.0 | missed |
 | model_agreement (model bench, model against the schematic stage core) | 0.25 mV | 0.108 | 2.41 | 0.886 | met at typ, missed at slow and fast |
@@ -84,9 +85,24 @@ tried beside it are in doc/design_notes.md. What remains open is recorded there 
 signoff/pending: at slow the wake-up bench, whose input common mode is 50 mV high, finds the late
 residues 1 % small, because the CMFB amplifier slews its correction node for the whole of phi2
 (ringamp note 29); the open-loop gain is 62 to 64 dB rather than the plan's 67 dB, so the
-reconstruction error at fast, 1.59 mV, is a gain error with little margin; and the stage benches
-do not simulate the extracted pair yet, whose long reads show 24 mV of differential offset that
-the schematic does not have (layout note 7).
+reconstruction error at fast, 1.59 mV, is a gain error with little margin; and the extracted
+pair carries 36 to 55 fF on its internal nodes against the 25 fF designed for (layout note 11).
+
+The drawn pair used to put 24 mV of differential offset on the residue (layout note 9). Its
+floating nets now see the same coupling on both sides, and the stage benches simulate it
+extracted. These figures come from `signoff sim` runs with `--samples 0` on this configuration:
+
+| bench, extracted pair | typ | slow |
+|---|---|---|
+| stage: reconstruction error | 1.135 mV | |
+| linearity: nonlinearity | 0.470 mV | 0.531 mV |
+| linearity: offset, input-referred | 0.091 mV | 0.029 mV |
+| linearity: fitted gain | 1.9942 | 1.9971 |
+| settling: 0.4 V step, and at full swing | 0.223 mV, 0.14 mV | |
+
+The same linearity run on the schematic pair at typ gives 0.202 mV, 0.008 mV and 1.9949, and the
+table above has the schematic pair's stage and settling figures. Before the change the extracted
+pair gave 12.2 mV (typ) and 10.1 mV (slow) of input-referred offset on the linearity bench.
 
 The model solves each side's flip-around charge balance with a residual fitted on twelve
 conversions of the stage core with its decisions forced from the bench, each input now inside the
@@ -113,7 +129,7 @@ the same benches):
 | ringamp pair alone, 0.4 V steps, schematic with estimated wiring | 0.009 mV | 0.050 mV | 0.010 mV | pair_step |
 | sampling switch Ron, both devices | 15.6 ohm | 21.3 ohm | 14.1 ohm | bootstrap |
 | largest voltage across a boost-circuit device | 1.31 V | 1.20 V | 1.42 V | bootstrap |
-| ringamp pair layout: area, wiring (extracted) | 7211 um2, 676 fF | | | signoff run signoff/ringamp_pair.toml |
+| ringamp pair layout: area, wiring (extracted) | 9216 um2, 931 fF | | | signoff run signoff/ringamp_pair.toml, floating nets shielded (layout note 10) |
 | model: fitted Cs/Cf, P and N sides (Cs = Cf drawn) | 1.0028, 0.9968 | 1.0101, 0.9916 | 1.0017, 0.9967 | model bench, fit deck |
 | model: scatter left in the differential residue, rms | 0.22 mV | 1.23 mV | 0.64 mV | model bench, fit deck |
 | model: noise frozen on C_OS, rms, from .noise (estimate) | 187 uV | 153 uV | 204 uV | spectrum bench sample 1, noise deck |

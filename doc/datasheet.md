@@ -140,9 +140,10 @@ the floating gate nodes of the comparators' threshold networks need at slow.
 Both ringamps are drawn as one common-centroid cell (layout/ringamp_pair.py): every matched
 device is split in two and placed A B B A, with dummies at the row ends and guard rings, and the
 four coupling capacitors sit in a row between the NMOS and PMOS blocks over a Metal4 shield. It
-is DRC clean and LVS matched, 7211 um2 with 676 fF of extracted wiring, and the extracted pair
-meets its settling row. The stage benches simulate the schematic pair with estimated wiring,
-because the extracted pair shows 24 mV of differential offset that the schematic does not have.
+is DRC clean and LVS matched, 9216 um2 with 931 fF of extracted wiring, and the extracted pair
+meets its settling row. The floating gate nets of each side lie between shields on VSS, and each
+has the same track spans and trunk height as its twin, so the two sides see the same coupling.
+The stage benches simulate the extracted pair.
 
 ![Ringamp pair layout](ringamp_pair_layout.png)
 

@@ -451,6 +451,44 @@ G2N.
    the V1 coupling between the sides but moved the trunks and brought 25 mV of offset back.
 8. KLayout's batch mode exits 0 when the script stops with an error, which left a stale GDS for
    the extraction. The Makefile removes the GDS first and fails if none is written.
+9. With the extracted pair in the stage (signoff/stage.toml now lists ringamp_pair with its layout),
+   the linearity bench found +12.2 mV of input-referred offset at typ and +10.1 mV at slow (24.5 and
+   20.3 mV on the residue), with fitted gains of 1.9897 and 1.9956 (runs lin_before_typ and
+   lin_before_slow, extracted). The schematic pair gives 0.008 mV and 1.9949 at typ (run
+   lin_schematic_typ). scripts/pair_coupling.py lists, from the extraction, the coupling of each
+   floating net (IN, GN, G2N) of side P to every other net beside that of its twin on side N to the
+   mirrored net. The worst difference was 2.69 fF (GN to VB1N), and among the nets that switch,
+   IN of side P had 1.88 fF to side N's idle against 0.09 fF for IN of side N, and 1.01 against
+   0.10 fF to the other side's azb. Four things in the script caused it:
+   - A net that opened a new track was never checked against the track below it, so INP lay beside
+     side P's V1 in one channel.
+   - Only the trunk slots right beside a floating trunk were checked. INP's trunk ran 1.9 um from
+     side N's idle trunk over the whole height of the cell.
+   - In an A B B A group side A's terminals reach further than side B's, so side A's tracks were
+     longer and were crossed by more trunks.
+   - Each plate trunk went to its own net's median, so a floating net and its twin got different
+     lengths (GN 34.7 and 36.8 fF, G2N 28.4 and 32.5 fF).
+10. Each floating trunk now has a Metal3 line on VSS in the slot on each side, and each floating
+    track a Metal2 track on VSS above and below over its whole span, tied to those lines. The
+    track and trunk of a floating net and of its twin take the span and height of the two
+    together, and the plate trunks of the two sides are chosen as a pair for equal track length,
+    with the capacitor row in mirror order (side P left, side N right). Twin stacks closer than
+    the Metal4 width left a 20 nm sliver in the shield sheet (M4.a), so holes that close are
+    merged. The worst difference is now 1.07 fF, all on supplies and bias lines (G2N to VSS), and
+    no switching net differs by more than 0.37 fF (G2N to side N's tl). The stage's offset is
+    0.091 mV at typ and 0.029 mV at slow, gains 1.9942 and 1.9971 (runs lin_after1_typ and
+    lin_after1_slow, extracted), and pair_step at typ reads +0.3988 and -0.3986 V where it read
+    +0.422 and -0.373 V (0.161 mV, run ps_after1_typ). `signoff run signoff/ringamp_pair.toml`
+    ends SIGNOFF PASS with pair_step at 0.161, 0.363 and 0.058 mV at typ, slow and fast, where
+    the previous layout gave 0.196, 0.282 and 0.049 mV.
+11. Open: the shields cost area and wiring. The cell grew from 60.6 x 119.0 um to 60.3 x 152.8 um,
+    and the wiring of the internal nodes (totals of scripts/pair_coupling.py) rose from 28 to 45 fF
+    to 36 to 55 fF against the 25 fF that the schematic carries (G2N 55 fF, GN 46 fF). A blank
+    track between a floating track and its shields made the cell 187 um tall and brought G2N only
+    to 46 to 49 fF while V1, CP and CN rose, because the trunks grew with the cell. The
+    linearity bench's nonlinearity with the extracted pair is 0.470 mV at typ and 0.531 mV at slow,
+    against 0.318 and 0.461 mV before. At both corners the worst point is the first conversion,
+    taken while the output common mode settles from the start, as on the schematic (review R7-2).
 
 ## Stage model
 
