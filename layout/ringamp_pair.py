@@ -29,8 +29,8 @@ MIN_FINGER = 150
 # no row is taller than a 4 um finger.
 MAX_FINGER = 4000
 INTERNAL = {'V1', 'CP', 'CN', 'GN', 'G2N'}
-# Tracks and trunks next to a floating node hold only a quiet net or nothing, and the two
-# sides' V1 never lie side by side.
+# Floating nodes lie between shields on the NMOS rail, tracks and trunks next to a floating node
+# hold only a quiet net or nothing, and the two sides' V1 never lie side by side.
 FLOATING = {'GN', 'G2N', 'IN'}
 QUIET = {'VCM', 'VBN', 'VBP', 'VB1N', 'VB1P', 'VDD', 'VSS'}
 APART = {'V1'}
@@ -342,8 +342,10 @@ for channel in channels:
     # In an A B B A group side A's gate and terminals reach further than side B's, so a floating
     # net's track and its twin's both take the span of the two together.
     reach = {net: (left, right) for left, right, net in spans}
-    spans = [(min(left, reach.get(twins.get(net), (left,))[0]), max(right, reach.get(twins.get(net), (0, right))[1]), net)
-             for left, right, net in spans]
+    for index, (left, right, net) in enumerate(spans):
+        if twins.get(net) in reach:
+            other = reach[twins[net]]
+            spans[index] = (min(left, other[0]), max(right, other[1]), net)
     used, tracks, guards = [], {}, []
 
     def free(track, left, right):
@@ -365,7 +367,7 @@ for channel in channels:
                          if free(t, left, right) and free(t - 1, *wide) and free(t + 1, *wide))
         else:
             track = next(t for t in range(len(used) + 2) if clear(t, left, right, net))
-        while len(used) <= track + (net in floating):
+        while len(used) <= track + (1 if net in floating else 0):
             used.append([])
         used[track].append((left, right, net))
         tracks[net] = (track, left, right)
@@ -546,9 +548,8 @@ for net, x in trunks.items():
 # shields, each reaching down or up to the nearest NMOS rail track under it
 for slot, nets in sorted(shields.items()):
     x = slot * TRUNK
-    low = min(min(trunk_ys[net]) for net in nets) - 150
-    high = max(max(trunk_ys[net]) for net in nets) + 150
-    low, high = min([low] + [level - 150 for level in shield_ys.get(slot, [])]), max([high] + [level + 150 for level in shield_ys.get(slot, [])])
+    levels = [level for net in nets for level in trunk_ys[net]] + shield_ys.get(slot, [])
+    low, high = min(levels) - 150, max(levels) + 150
     under = [level for level, left, right in rail_tracks if left + 300 <= x <= right - 300]
     if not under:
         raise SystemExit('no rail track under the shield at %.2f um' % (x / 1000))

@@ -64,7 +64,7 @@ its reason.
 | ringamp_stability (stability bench) | 0.1 mV | 0.037 | 0.040 | 0.059 | met |
 | cm_loop (cmfb bench) | 10 mV | 8.96 | 5.07 | 7.87 | met |
 | bias_startup (startup bench) | 200 ns | 117 | 178 | 62 | met |
-| pair_settling (pair_step bench, extracted pair alone, shielded floating nets) | 1 mV | 0.161 | 0.363 | 0.058 | met |
+| pair_settling (pair_step bench, extracted pair alone; shielded layout, `signoff run` in the work tree) | 1 mV | 0.161 | 0.363 | 0.058 | met |
 | sndr (spectrum bench, model, worst of 5 samples) | 58 dB min | 56.9 | 50.2 | 52.8 | missed |
 | sfdr, stretch (spectrum bench, model, worst of 5 samples) | 70 dB min | 63.7 | 57.9 | 59.0 | missed |
 | model_agreement (model bench, model against the schematic stage core) | 0.25 mV | 0.108 | 2.41 | 0.886 | met at typ, missed at slow and fast |
