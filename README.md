@@ -94,11 +94,11 @@ extracted. These figures come from `signoff sim` runs with `--samples 0` on this
 
 | bench, extracted pair | typ | slow |
 |---|---|---|
-| stage: reconstruction error | 1.135 mV | |
+| stage: reconstruction error | 1.135 mV | 0.700 mV |
 | linearity: nonlinearity | 0.470 mV | 0.531 mV |
 | linearity: offset, input-referred | 0.091 mV | 0.029 mV |
 | linearity: fitted gain | 1.9942 | 1.9971 |
-| settling: 0.4 V step, and at full swing | 0.223 mV, 0.14 mV | |
+| settling: 0.4 V step, and at full swing | 0.223 mV, 0.14 mV | 0.451 mV, 2.35 mV |
 
 The same linearity run on the schematic pair at typ gives 0.202 mV, 0.008 mV and 1.9949, and the
 table above has the schematic pair's stage and settling figures. Before the change the extracted

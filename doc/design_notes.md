@@ -489,6 +489,10 @@ G2N.
     linearity bench's nonlinearity with the extracted pair is 0.470 mV at typ and 0.531 mV at slow,
     against 0.318 and 0.461 mV before. At both corners the worst point is the first conversion,
     taken while the output common mode settles from the start, as on the schematic (review R7-2).
+    The settling bench at slow gives 0.451 mV for the 0.4 V step and 2.35 mV at full swing with
+    this layout, 0.497 and 1.13 mV with the previous one and 0.110 and 0.561 mV with the schematic
+    pair (runs settling_after1_slow, settling_before_slow and settling_schematic_slow). The row
+    holds, but the full-swing figure doubled with the added wiring on GN and G2N.
 
 ## Stage model
 
