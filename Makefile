@@ -34,7 +34,7 @@ build/wake_sequencer.spice: build/wake_sequencer.json scripts/netlist_to_spice.p
 	$(PYTHON) scripts/netlist_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice \
 		--top wake_sequencer --output $@
 
-# drawn ringamp pair
+# drawn ringamp pair, which the stage benches simulate extracted
 layout: build/gds/ringamp_pair.gds build/lvs/ringamp_pair.spice build/lvs/ringamp.spice
 
 # LVS view: the schematic without its estimated wire loads, which the layout draws as real wires
@@ -73,17 +73,17 @@ flow: | build/deps.stamp
 	$(PYTHON) flow/run_flow.py
 
 # the stage model's command benches at one corner
-model: all
+model: all layout
 	signoff sim signoff/stage.toml model --corner $(CORNER)
 
-spectrum: all
+spectrum: all layout
 	signoff sim signoff/stage.toml spectrum --corner $(CORNER)
 
 # Sweeps and block benches kept out of CI; results go to doc/design_notes.md
-comparator: all
+comparator: all layout
 	signoff sim signoff/stage.toml comparator --corner slow
 
-readout: all
+readout: all layout
 	signoff sim signoff/stage.toml readout --corner $(CORNER)
 
 # block benches at the crossed corners
@@ -94,14 +94,14 @@ crossed: all
 			--out build/signoff/crossed.$$bench || status=1; \
 	done; exit $$status
 
-ringamp-transfer: all
+ringamp-transfer: all layout
 	signoff sim signoff/stage.toml ringamp_transfer --corner typ,slow,fast --out build/signoff/ringamp_transfer
 
-ringamp-loop: all
+ringamp-loop: all layout
 	signoff sim signoff/stage.toml ringamp_loop --corner typ,slow,fast --out build/signoff/ringamp_loop
 
 # process corners, the crossed ones, then the eight mismatch samples at slow
-ringamp-quiescent: all
+ringamp-quiescent: all layout
 	@status=0; \
 	signoff sim signoff/stage.toml ringamp_quiescent --schematic --corner typ,slow,fast \
 		--out build/signoff/ringamp_quiescent || status=1; \
@@ -112,14 +112,14 @@ ringamp-quiescent: all
 	exit $$status
 
 # whole stage core: memory of the previous conversion, and a coherent sine, three runs at a time
-memory: all
+memory: all layout
 	signoff sim signoff/stage.toml memory --corner typ,slow,fast -j 3 --out build/signoff/memory
 
-sine: all
+sine: all layout
 	signoff sim signoff/stage.toml sine --corner typ,slow,fast -j 3 --out build/signoff/sine
 
 # CPU seconds of one whole-stage clock: the stage bench simulates 25 clocks at typical
-cputime: all
+cputime: all layout
 	@start=$$(date +%s); signoff sim signoff/stage.toml stage --corner typ; end=$$(date +%s); \
 	echo "stage bench: $$((end - start)) s for 25 clocks, $$(( (end - start) / 25 )) s a clock"
 
