@@ -492,7 +492,7 @@ G2N.
     The settling bench at slow gives 0.451 mV for the 0.4 V step and 2.35 mV at full swing with
     this layout, 0.497 and 1.13 mV with the previous one and 0.110 and 0.561 mV with the schematic
     pair (runs settling_after1_slow, settling_before_slow and settling_schematic_slow). The row
-    holds, but the full-swing figure doubled with the added wiring on GN and G2N.
+    holds, but the full-swing figure doubled, which points at the added wiring on GN and G2N.
 
 ## Stage model
 
