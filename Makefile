@@ -94,8 +94,19 @@ crossed: all
 			--out build/signoff/crossed.$$bench || status=1; \
 	done; exit $$status
 
-ringamp-transfer: all
-	signoff sim signoff/stage.toml ringamp_transfer --corner typ,slow,fast --out build/signoff/ringamp_transfer
+# the transfer with the DZD devices, then on a copy of the circuits without them
+build/nodzd/ringamp.spice: $(wildcard circuits/*.spice)
+	@mkdir -p build/nodzd
+	cp circuits/*.spice build/nodzd/
+	grep -v '^XDZ' circuits/ringamp.spice > $@
+
+ringamp-transfer: all build/nodzd/ringamp.spice
+	@status=0; \
+	signoff sim signoff/stage.toml ringamp_transfer --corner typ,slow,fast \
+		--out build/signoff/ringamp_transfer || status=1; \
+	signoff sim signoff/stage.toml ringamp_transfer --corner typ,slow,fast -D circuits=build/nodzd \
+		--out build/signoff/ringamp_transfer.nodzd || status=1; \
+	exit $$status
 
 ringamp-loop: all
 	signoff sim signoff/stage.toml ringamp_loop --corner typ,slow,fast --out build/signoff/ringamp_loop
