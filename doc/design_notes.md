@@ -221,6 +221,81 @@ G2N.
     the bench's operating point did not converge at sf, 1.32 V, 85 C; with the kept circuit it
     did.
 
+31. To see where the gain goes, one ringamp was swept open loop in a scratch deck with its coupled
+    gates driven as in amplification (GN and G2N at VB1N plus 0.7 of the move of IN and V1 from the
+    auto-zero point), schematic with the estimated wiring. The previous circuit gave 63.3 dB at its
+    worst point over VCM +/- 0.4 V at typ (61.7 dB at -0.45 V), close to the 62 to 64 dB of the
+    review. At typ, channels of 0.5 um in stage 1 and stage 2 added under 0.5 dB, while 0.5 um in
+    the output devices and the loads they mirror added about 2 dB, so the output resistance of
+    stage 3 sets the gain. The kept circuit has its output devices, the stage-2 loads and the
+    stacks' load copies (XBNLO, XBPHI) at 0.5 um, with the widths and ratios unchanged. A first try
+    lengthened the stage-1 PMOS alone, which broke its 3/8 mirror into stage 2 (75 uA in XI2P
+    against 41 uA in XI2N at typ). The sweep then showed 69 dB, but only from an unbalanced stage
+    2, and the mirrors now keep equal lengths.
+32. More stage-2 gain settled too slowly at slow, in pair_step with 0.8 V residues (`--at
+    step=0.8`, schematic). These trials had stages 1 and 2 at 0.5 um and the DZD devices of note
+    34. Loads and output devices at half width (stage 2 at about 1:1, as in note 28) gave 68.5 dB
+    at fast in the sweep without DZD, but 1.8 mV at slow. Loads alone at half width gave 2.5 mV at
+    slow and 0.13 mV at fast. Doubling the stage-2 current (12 I_ref, each AP device at 7 I_ref)
+    gave 1.5 mV at slow and 2.1 mV at typ. With the committed DZD devices, stages 1 and 2 at 0.5 um
+    on the 0.5 um output stage gave 0.57 mV at slow and 1.01 mV at typ, where the long
+    amplification ended 1 mV below the normal one. Runs K2_, L_, M_ and F0_pair08_slow and _typ.
+    None was kept.
+33. The output stage at 0.7 um and 1 um (loads and stack copies with it) raised the residue at typ
+    from 0.79796 V (0.5 um) to 0.79850 and 0.79901 V of the ideal 0.8 V, but at slow the output
+    rang past its final value at the read (0.545 and 1.72 mV in pair_step with 0.8 V residues,
+    against 0.251 mV at 0.5 um). Runs H7_ and H1_pair08_typ and _slow. The 0.5 um stage was kept.
+34. DZD devices that return to VCM through their EN switches instead of to the rails (long
+    channels, 0.7/5 um NMOS and 4/3 um PMOS) stay off until the output is about 0.3 V from VCM. In
+    the open-loop sweep they held the gain up at both ends (65.5 to 70 dB at typ, 64.7 to 69.6 dB
+    at fast, monotonic at typ, slow, fast, sf and fs) instead of boosting the middle as the
+    committed devices do (65 dB at the ends, 75 dB at VCM). In closed loop the opposite showed,
+    with the leakage pairs of note 35 in place: pair_step with 0.8 V residues gave 0.79715 V at typ
+    against 0.79796 V with the committed devices, and 0.34 mV at slow against 0.251 mV. We take it
+    that their large-signal offset adds to the gain error at the ends, which the small-signal sweep
+    does not show. Runs C1_ and A_pair08_typ and _slow. Not kept.
+35. Back-to-back PMOS diodes from IN to V1 and from GN and G2N to VB1N, as leakage paths for the
+    operating point between the phases, left no room for the layout script's Metal3 trunks. Their
+    conductance near zero bias is also no larger than that of the off auto-zero switches, which
+    already join the same nodes, so they could not have made the operating point better
+    conditioned. Not kept. Note 23 stays open.
+36. Frozen auto-zero noise, from a scratch copy of model/decks/noise.sp at typ (.noise from 1 kHz
+    to 100 GHz on AMP_IN_P, schematic). The previous circuit gives 187 uV rms. By decade from 1 kHz
+    the parts are 48, 49, 61, 103, 88, 61, 49 and 47 uV, so flicker below 1 MHz is about 92 uV, the
+    amplifier's thermal noise between 1 MHz and 1 GHz about 150 uV, and the part above 1 GHz about
+    68 uV. A larger C_OS hardly helps (0.94 and 1.35 pF gave 5 and 7 % less than 0.5 pF), because
+    the input's noise is not the kT/C of C_OS but the stage-1 loop's own noise over its bandwidth.
+    Auto-zero switches of 0.15/2 um instead of 0.5/0.5 um narrowed that bandwidth and gave 168 uV
+    (about 109 uV without the flicker fit), and 200 fF more on V1 gave 190 uV. The longer switches
+    were not kept, since their drive at VDD/2 at slow was not checked against the auto-zero time.
+    The figure of the kept circuit is in note 37.
+37. Kept circuit: the output devices, the stage-2 loads and the stacks' load copies at 0.5 um
+    (notes 31 to 33), everything else as before. Schematic figures with the estimated wiring,
+    `--samples 0`, run folders under build/signoff/:
+
+    | figure (bench, run folder) | typ | slow | fast | before |
+    |---|---|---|---|---|
+    | residue gain short of 2, slope of the linearity bench (final_linearity) | 0.203 % | 0.111 % | 0.294 % | 0.28, 0.15, 0.43 % |
+    | residue nonlinearity, inl_mv (final_linearity) | 0.287 mV | 0.214 mV | 0.147 mV | 0.34, 0.33, 0.17 mV |
+    | reconstruction error, error_mv (stage bench, final_stage) | 0.70 mV | no operating point | 1.11 mV | 0.96, 0.34, 1.59 mV |
+    | settling after a 0.4 V step, error_mv (settling bench, final_settling) | 0.027 mV | 0.057 mV | 0.039 mV | 0.034, 0.035, 0.049 mV |
+    | residues of +/-0.8 V, full_swing_mv (settling bench, final_settling) | 0.19 mV | 0.186 mV | 0.236 mV | 0.15, 0.58, 0.13 mV |
+    | pair alone, 0.8 V residues (pair_step, A_pair08_typ and A_pair08_slow) | 0.041 mV | 0.251 mV | | |
+    | common-mode error, cm_error_mv (cmfb bench, final_cmfb) | | 4.96 mV | | 5.07 mV |
+    | drawn pair alone, 0.4 V steps, extracted (pair_step in `signoff run signoff/ringamp_pair.toml`, SIGNOFF PASS) | 0.388 mV | 0.139 mV | 0.134 mV | 0.196, 0.282, 0.049 mV |
+    | frozen auto-zero noise per side, .noise from 1 kHz (scratch copy of the noise deck) | 187 uV, about 132 uV without flicker | | | 187 uV |
+    | worst open-loop gain over VCM +/- 0.4 V, with and without DZD (scratch sweep of note 31) | 65.2 and 64.8 dB | 70.5 and 69.4 dB | 64.3 and 63.1 dB | 63.3 and 63.0 dB at typ |
+
+    The gain error fell by a quarter to a third at every corner, so the 0.1 % aimed at is still
+    missed, narrowly at slow. The stage bench at slow stopped at its operating point ("timestep
+    too small" at VREFP after source stepping failed), so the function row has no value at slow
+    in this run. An op-only copy of the same deck failed in the same way with the previous
+    output lengths put back, so the failure has not been tied to this change, and the stage
+    bench at slow is to be run again. The stability bench, the quiescent bench and the transfer
+    bench (with and without the DZD devices) were not rerun on this circuit, so the bias-line
+    movement and the quiescent ratio at ss, -40 C are not known for it. The noise is unchanged,
+    far from the 80 uV aimed at.
+
 ## Comparator, clock generator and DAC logic
 
 1. The threshold step arrived after the strobe at typical. The inverter driving the tracking PMOS
