@@ -35,14 +35,14 @@ XAPN CP VBN CN VSS sg13_lv_nmos w=8u l=0.5u ng=2 $ 4x its copy in the VBN stack
 XAPP CN VBP CP VDD sg13_lv_pmos w=16u l=0.25u ng=4 $ 4x its copy in the VBP stack
 * The stage-2 loads clamp CP and CN one gate-source voltage from their rails, keep both poles
 * fast, and make the output stage their mirror.
-XLDP CP CP VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ 4x the output PMOS, same length
-XLDN CN CN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 $ 4x the output NMOS, same length
+XLDP CP CP VDD VDD sg13_lv_pmos w=16u l=0.35u ng=4 $ 4x the output PMOS
+XLDN CN CN VSS VSS sg13_lv_nmos w=4u l=0.35u ng=1 $ 4x the output NMOS
 
 * stage 3, slewing current bounded by the head and tail
 XHD hd VB1P VDD VDD sg13_lv_pmos w=32u l=0.25u ng=4 $ 16x the VB1P diode
 XENHD hs enb hd VDD sg13_lv_pmos w=16u l=0.13u ng=4 $ opens the head outside EN
-XO3P OUT CP hs VDD sg13_lv_pmos w=4u l=0.5u ng=1 $ a quarter of its load; 0.5 um for 2 dB, 0.7 um rang at slow
-XO3N OUT CN ts VSS sg13_lv_nmos w=1u l=0.5u ng=1 $ a quarter of its load; 0.5 um for 2 dB, 0.7 um rang at slow
+XO3P OUT CP hs VDD sg13_lv_pmos w=4u l=0.35u ng=1 $ a quarter of its load, half the VBP stack's copy
+XO3N OUT CN ts VSS sg13_lv_nmos w=1u l=0.35u ng=1 $ a quarter of its load, half the VBN stack's copy
 XENTL ts EN tl VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ opens the tail outside EN
 XTL tl VB1N VSS VSS sg13_lv_nmos w=16u l=0.25u ng=4 $ 16x the VB1N diode
 

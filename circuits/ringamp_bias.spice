@@ -32,10 +32,10 @@ XB1PS VB1P ng VSS VSS sg13_lv_nmos w=10u l=1u ng=2 $ same as M1, 1:1 copy
 * At balance each stage-2 load carries twice the reference and each AP device four times it,
 * so the output stage idles at half the reference at every corner.
 XBNHI VBN VBN nbn VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ a quarter of the AP NMOS
-XBNLO nbn nbn VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ half the NMOS load
+XBNLO nbn nbn VSS VSS sg13_lv_nmos w=2u l=0.35u ng=1 $ half the NMOS load
 XBNS VBN pg2 VDD VDD sg13_lv_pmos w=4u l=2u ng=1 $ same as M3, 1:1 copy
 XBPLO VBP VBP pbp VDD sg13_lv_pmos w=4u l=0.25u ng=1 $ a quarter of the AP PMOS
-XBPHI pbp pbp VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ half the PMOS load
+XBPHI pbp pbp VDD VDD sg13_lv_pmos w=8u l=0.35u ng=2 $ half the PMOS load
 XBPS VBP ng VSS VSS sg13_lv_nmos w=10u l=1u ng=2 $ same as M1, 1:1 copy
 
 * decoupling

@@ -227,9 +227,9 @@ G2N.
     worst point over VCM +/- 0.4 V at typ (61.7 dB at -0.45 V), close to the 62 to 64 dB of the
     review. At typ, channels of 0.5 um in stage 1 and stage 2 added under 0.5 dB, while 0.5 um in
     the output devices and the loads they mirror added about 2 dB, so the output resistance of
-    stage 3 sets the gain. The kept circuit has its output devices, the stage-2 loads and the
-    stacks' load copies (XBNLO, XBPHI) at 0.5 um, with the widths and ratios unchanged. A first try
-    lengthened the stage-1 PMOS alone, which broke its 3/8 mirror into stage 2 (75 uA in XI2P
+    stage 3 sets the gain. The candidate of note 37 has its output devices, the stage-2 loads and
+    the stacks' load copies (XBNLO, XBPHI) at 0.5 um, with the widths and ratios unchanged. A first
+    try lengthened the stage-1 PMOS alone, which broke its 3/8 mirror into stage 2 (75 uA in XI2P
     against 41 uA in XI2N at typ). The sweep then showed 69 dB, but only from an unbalanced stage
     2, and the mirrors now keep equal lengths.
 32. More stage-2 gain settled too slowly at slow, in pair_step with 0.8 V residues (`--at
@@ -244,7 +244,8 @@ G2N.
 33. The output stage at 0.7 um and 1 um (loads and stack copies with it) raised the residue at typ
     from 0.79796 V (0.5 um) to 0.79850 and 0.79901 V of the ideal 0.8 V, but at slow the output
     rang past its final value at the read (0.545 and 1.72 mV in pair_step with 0.8 V residues,
-    against 0.251 mV at 0.5 um). Runs H7_ and H1_pair08_typ and _slow. The 0.5 um stage was kept.
+    against 0.251 mV at 0.5 um). Runs H7_ and H1_pair08_typ and _slow. The 0.5 um stage became the
+    candidate of note 37.
 34. DZD devices that return to VCM through their EN switches instead of to the rails (long
     channels, 0.7/5 um NMOS and 4/3 um PMOS) stay off until the output is about 0.3 V from VCM. In
     the open-loop sweep they held the gain up at both ends (65.5 to 70 dB at typ, 64.7 to 69.6 dB
@@ -268,10 +269,11 @@ G2N.
     Auto-zero switches of 0.15/2 um instead of 0.5/0.5 um narrowed that bandwidth and gave 168 uV
     (about 109 uV without the flicker fit), and 200 fF more on V1 gave 190 uV. The longer switches
     were not kept, since their drive at VDD/2 at slow was not checked against the auto-zero time.
-    The figure of the kept circuit is in note 37.
-37. Kept circuit: the output devices, the stage-2 loads and the stacks' load copies at 0.5 um
-    (notes 31 to 33), everything else as before. Schematic figures with the estimated wiring,
-    `--samples 0`, run folders under build/signoff/:
+    The figure of the candidate of note 37 is the same.
+37. The best candidate had the output devices, the stage-2 loads and the stacks' load copies at
+    0.5 um (notes 31 to 33), everything else as before. It is not kept, because the stage bench
+    finds no operating point with it at slow, as the last paragraph says. Schematic figures with the
+    estimated wiring, `--samples 0`, run folders under build/signoff/:
 
     | figure (bench, run folder) | typ | slow | fast | before |
     |---|---|---|---|---|
@@ -286,15 +288,16 @@ G2N.
     | frozen auto-zero noise per side, .noise from 1 kHz (scratch copy of the noise deck) | 187 uV, about 132 uV without flicker | | | 187 uV |
     | worst open-loop gain over VCM +/- 0.4 V, with and without DZD (scratch sweep of note 31) | 65.2 and 64.8 dB | 70.5 and 69.4 dB | 64.3 and 63.1 dB | 63.3 and 63.0 dB at typ |
 
-    The gain error fell by a quarter to a third at every corner, so the 0.1 % aimed at is still
-    missed, narrowly at slow. The stage bench at slow stopped at its operating point ("timestep
-    too small" at VREFP after source stepping failed), so the function row has no value at slow
-    in this run. An op-only copy of the same deck failed in the same way with the previous
-    output lengths put back, so the failure has not been tied to this change, and the stage
-    bench at slow is to be run again. The stability bench, the quiescent bench and the transfer
-    bench (with and without the DZD devices) were not rerun on this circuit, so the bias-line
-    movement and the quiescent ratio at ss, -40 C are not known for it. The noise is unchanged,
-    far from the 80 uV aimed at.
+    The gain error fell by a quarter to a third at every corner, so the 0.1 % aimed at would
+    still be missed, narrowly at slow. But the stage bench at slow stopped at its operating
+    point with this circuit (source stepping failed, then "timestep too small" at VREFP, runs
+    final_stage and final_stage_slow2), while the same bench with the previous lengths
+    converged by source stepping (base_stage_slow), so the function row would lose its value at
+    slow. The circuit was returned to the previous lengths. An op-only copy of the deck had
+    failed with both, so only the full bench shows the difference. The stability bench gave
+    0.037, 0.040 and 0.059 mV at typ, slow and fast with the candidate (final_stability). The
+    quiescent and transfer benches were not run on it, and its noise is unchanged, far from the
+    80 uV aimed at.
 
 ## Comparator, clock generator and DAC logic
 
