@@ -394,3 +394,89 @@ to 51 degrees at ss, 41 to 43 at tt and ff, DZD off), the floating gates' leakag
 amplification) and their switches' injection (a fixed offset), the pair's sleep current (0.31 uA
 at fast) and the power at typ (about 0.63 mW). It did not check the CPU time of the longest run,
 the transient at ff, the crossed corners, or the bias core's own start-up.
+
+Review of the revised ringamp, the model and CI
+-----------------------------------------------
+
+The landed stage was run from a clean clone at the three corners, and the review added runs of its
+own (the linearity levels in alternating order, the transistor stage on a coherent sine, the stage
+without its DZD devices, with the drawn pair extracted, and with KLU). The plan was then read once
+more against the specification. R7-1 to R7-8 are its findings. Where the fix is not in the circuit
+yet, its item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 30 30 22
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R7-1 gain short of the spectrum row
+     - serious
+     - The residue gain is 0.28, 0.15 and 0.43 % short of 2 (typ, slow, fast). The transistor
+       stage on a coherent sine gives 60.3, 59.7 and 56.3 dB through an ideal 9-bit backend, so
+       the SNDR row fails at fast on the circuit alone.
+     - Open (pending item ringamp_gain). Output devices and loads at 0.5 um gave 0.20, 0.11 and
+       0.29 % but lost the stage bench's operating point at slow; every variant with more
+       stage-2 gain or longer output channels settled too slowly at slow (design notes, ringamp
+       31 to 37).
+     - ``make sine`` (benches/sine.sp, SNDR and SFDR before and after the backend); the linearity
+       bench's fitted gain; function and sndr rows.
+   * - R7-2 memory between conversions
+     - serious
+     - A jump across the full scale changes the next residue by 2.1 to 2.7 mV at slow and 0.7 to
+       0.9 mV at fast, which a staircase of nearby levels does not show.
+     - Open (pending item ringamp_memory). The bench that measures it is built. At slow the
+       output settles with a time constant of about 3 ns from a start that depends on the next
+       stage's previous charge.
+     - ``make memory`` (benches/memory.sp): 0.099, 2.23 and 0.92 mV at typ, slow and fast.
+   * - R7-3 auto-zero noise referred too low
+     - serious
+     - The noise frozen on the ringamp input, referred through the loop as built, is about
+       0.5 mV rms at the input against a 0.2 mV line.
+     - Open (pending item autozero_noise). .noise by decade shows that the input carries the
+       stage-1 loop's own noise over its bandwidth rather than the kT/C of C_OS, so a larger
+       C_OS gave only 5 to 7 % less; longer auto-zero switches gave 10 % less (ringamp note 36).
+     - the model's noise parameters; the sndr row.
+   * - R7-4 model fitted instead of built
+     - serious
+     - Fitting Cs/Cf with a quadratic error per side returns unequal ratios for equal capacitors
+       and draws 1 to 2.4 mV rms of what it cannot follow as noise at slow.
+     - Open with the model rows (pending rows sndr and model_agreement).
+     - model_agreement row; ``make sine`` records for a comparison conversion by conversion.
+   * - R7-5 CI time
+     - serious
+     - 380 minutes of one thread in the clean-clone run; on 2 cores CI would pass its 120-minute
+       stop.
+     - Partly. KLU for the stage's configuration, a 1 ns step in the threshold search, 100 ps in
+       the sampling deck and 10 ns through the power-down bench's sleep save about 25 of about
+       284 thread-minutes summed over the runs (benches notes 20 to 23). The rest needs fewer
+       whole-stage clocks, above all a model without the whole-stage fit deck.
+     - the CI log; the README's table of run times.
+   * - R7-6 nonlinearity budget after the fit
+     - minor
+     - A 2 sigma capacitor step leaves 0.35 mV after the fit, and memory had no budget line.
+     - The plan's budget has the lines; the memory line is not met yet (R7-2).
+     - residue_nonlinearity_mismatch row.
+   * - R7-7 offset of the drawn pair
+     - serious
+     - With the extracted pair the residue carried 24 mV (typ) and 20 mV (slow) of differential
+       offset, from coupling that differed between the two sides' floating gates.
+     - Each floating trunk and track is shielded on VSS, the twin nets get equal spans and
+       crossings, and the capacitor row is mirrored. The worst P/N coupling difference fell from
+       2.69 to 1.07 fF, and the stage's input-referred offset from 12.2 to 0.09 mV (typ) and
+       from 10.1 to 0.03 mV (slow). The stage benches stay on the schematic pair, because with
+       the extracted pair's 36 to 55 fF of wiring the reconstruction error at fast is 2.31 mV
+       (layout notes 9 to 11, pending item stage_extracted_pair).
+     - scripts/pair_coupling.py on the extracted netlist; the linearity bench's offset_mv;
+       ``signoff run signoff/ringamp_pair.toml``.
+   * - R7-8 DZD as a uniform boost
+     - minor
+     - Without the DZD devices the gain error rises by about a third everywhere, while the
+       nonlinearity hardly moves: the devices boost the gain rather than hold it up at the rails.
+     - Open. DZD devices returned to VCM flattened the open-loop sweep but made the closed-loop
+       residue at typ worse (ringamp note 34).
+     - ``make ringamp-transfer``, which now also runs a copy of the circuits without the DZD
+       devices.

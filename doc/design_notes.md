@@ -387,6 +387,21 @@ G2N.
    VCM - 0.3 V at slow (a second, inverting gain stage with the integrating capacitor as its
    compensation) or a far-plate level in phi2 above VCM.
 
+10. Kept: the turned phases of note 9 with the level of no correction lifted. Each summing node
+   now has two injection capacitors, 107 fF whose far plate moves to VCM in phi2 and 73 fF (the
+   smallest MIM) to VREFP, so a correction of zero needs CORRECT at VCM + 0.16 V, in the middle
+   of the amplifier's output range, and both signs of input common mode are in reach. With the
+   old amplifier (6/3 um inputs, 0.5/4 um tail) the loop still stopped 34 mV off after a +50 mV
+   step at typ, because the amplifier could not pull the far plates, 0.3 pF, back down from
+   their charge sharing within phi1 (CORRECT at 0.62 V at PHI1E against 0.52 V in phi2). A tail
+   of 2/4 um with 24/3 um devices gave cm_loop 6.7 mV at typ and 11.3 mV at fast and lost the
+   cmfb deck's operating point at slow; 32/4 um devices with a 2.5/4 um tail gave 6.2, 5.2 and
+   10.7 mV (typ, slow, fast), still settling at the eighth clock at fast. The kept amplifier has
+   32/4 um devices and a 4/4 um tail: cm_loop 5.6, 7.4 and 6.9 mV, wake-up in 10, 12 and 10
+   clocks at typ, slow and fast, and the stage bench's reconstruction error at fast 1.59 mV as
+   before (schematic pair, `signoff sim` runs cm_v3d_*, wk_v3d, v3d_wakeup_* and
+   v3d_stage_fast). The larger injection capacitance lowers beta by about 3 %.
+
 ## Benches and simulation
 
 1. The stage bench first read each residue one clock early, so the record of clock 16 held the
