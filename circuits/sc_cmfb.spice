@@ -19,9 +19,9 @@ Xvirtual_wire VIRTUAL VSS cparasitic c=3f
 * injection
 * The far plates sit at CORRECT in phi1, while the summing nodes are held, and the references
 * move them in phi2, so nothing slews while the next stage samples. One plate of each side
-* goes to VCM and one to VREFP, which puts the level of no correction at VCM + 0.16 V, the
-* middle of the amplifier's output range at every corner. 180 fF a side moves the output by
-* 0.44 x (VCM + 0.16 V - CORRECT).
+* goes to VCM and one to VREFP, which puts the level of no correction at VCM + 0.16 V, so the
+* amplifier can pull CORRECT as low as a high input common mode needs. 180 fF a side moves the
+* output by 0.44 x (VCM + 0.16 V - CORRECT).
 Xinject_p INJP FAR cap_cmim w=8.45u l=8.45u $ 107 fF
 Xinject_n INJN FAR cap_cmim w=8.45u l=8.45u $ 107 fF
 Xlift_p INJP LIFT cap_cmim w=7u l=7u $ 73 fF, the smallest MIM

@@ -480,3 +480,73 @@ yet, its item stands in ``signoff/pending``.
        residue at typ worse (ringamp note 34).
      - ``make ringamp-transfer``, which now also runs a copy of the circuits without the DZD
        devices.
+
+Review of the common-mode feedback change
+-----------------------------------------
+
+The turned injection phases of the CMFB (doc/plan_changes.md, "Common-mode feedback") were
+reviewed against the specification and the changed plan alone, after the circuit had been run on
+the cmfb and wake-up benches. The reviewer worked the cases in decks of its own: the OTA at
+transistor level with the kit's capacitors, and a loop with 300 ohm switches and a behavioural
+stage common mode, so its figures are estimates. R8-1 to R8-5 are the faults it could show. None
+is fixed yet; the benches that would cover them are not built yet either, and the pending item
+cmfb_range holds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 30 30 22
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R8-1 preset level
+     - serious
+     - CM_PRESET holds CORRECT at VCM, 0.16 V below the level of no correction, and turns the OTA's
+       tail off, so at the release the tail node pulls the inverting input down (0.542 to 0.419 V
+       at ss) and CORRECT runs towards the top rail. In the reviewer's loop the output common mode
+       is 0.2 V off at clock 8 with +50 mV of input common mode, and with -50 mV still 3 to 8 mV
+       off at READY (clock 15). The wake-up bench (+50 mV) meets its row in 10, 12 and 10 clocks,
+       since its figure is differential.
+     - Proposed: run the OTA as a follower during the preset with the tail enabled from BIAS_EN,
+       or preset CORRECT to VCM + 0.16 V.
+     - not built: the wake-up bench at -50 mV of input common mode, printing the output common
+       mode of every residue.
+   * - R8-2 OTA range and gain
+     - serious
+     - -50 mV of input common mode needs CORRECT up to VCM + 0.38 V (0.92 V at ss, 1.04 V at ff),
+       where the five-transistor OTA has a gain of 4 to 6, so the reviewer's loop leaves about
+       20 mV of output common mode there and decays by only 0.5 a clock. The cmfb bench steps the
+       input common mode to +50 mV and back to nominal, so it does not reach this case (nor did
+       the earlier CMFB, whose OTA had to go below VCM - 0.27 V for it).
+     - Proposed: a two-stage OTA (5T and a PMOS common source) biased from I_ref with a gain of
+       about 150 over 0.45 V to VDD - 0.25 V.
+     - not built: the cmfb bench with -50 mV steps; an OTA range sweep.
+   * - R8-3 OTA power
+     - minor
+     - The 4/4 um triode tail draws 65, 77 and 88 uA (ss, tt, ff), 93 uW at typ, most of the
+       0.12 mW line it shares with the clock generator, DAC logic and switch drives.
+     - Proposed: bias it at 8 to 10 uA from I_ref and check that CORRECT settles within phi1.
+     - supply_power row (met with it).
+   * - R8-4 kT/C line
+     - minor
+     - With 180 fF of injection capacitance, about 51 fF of summing-node parasitic and 85 C, the
+       sampling noise is 0.126 mV rather than the 0.10 mV line, so the noise line becomes 0.212 mV
+       and the SNDR total 59.2 dB.
+     - The model's noise parameters carry the measured capacitances.
+     - sndr row at fast.
+   * - R8-5 plan text
+     - minor
+     - The budget still gives 150 fF of injection a side and beta 0.40, and the CMFB's ports lack
+       VREFP.
+     - doc/plan_changes.md gives 180 fF, beta about 0.39 and the VREFP port.
+     - reading.
+
+The reviewer found sound: the level of no correction (VCM + 0.162 V), that the far plates' step
+after PHI1E does not reach the sampled charge, the loop's stability (first order with a clock of
+delay), that nothing slews while the next stage samples, beta of about 0.39 against the 68 dB
+gain budget, the sleep current in preset (5 pA at ss, 21 nA at ff), and the CPU time. It did not
+check the switches' sizing at ss, the OTA's random offset, the differential error that a common-mode
+error causes, the ringamps' headroom with the shifted common mode, or wiring parasitics. It
+computed the charge drawn from VREFP each clock (8.6 to 68.6 fC at ss) without showing a failure.

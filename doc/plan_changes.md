@@ -66,9 +66,13 @@ move the far plates, not the OTA, so nothing slews while the next stage samples.
 version the far plates moved from VCM to CORRECT in phi2, and the OTA slewed CORRECT back for the
 whole of phi2, which at slow with a high input common mode ramped both outputs at about 4 mV/ns
 while the next stage sampled (design notes, CMFB note 9). VREFP's share puts the level of no
-correction 0.16 V above VCM, in the middle of the OTA's output range, which reaches further up than
-down. The loop gain is about 0.9 a clock. The injection capacitors lower beta from about 0.47 to
-about 0.39. CM_PRESET shorts the integrating capacitor and turns the OTA off.
+correction 0.16 V above VCM, so that the five-transistor OTA, whose output reaches further up than
+down, can pull CORRECT as low as +50 mV of input common mode needs. It cannot take CORRECT high
+enough with gain for -50 mV (review R8-2). The nominal loop gain is 0.9 a clock (twice the sense
+capacitors over the integrating capacitor, times 0.44). The injection capacitors lower beta from
+about 0.47 to about 0.39. CM_PRESET holds CORRECT and the OTA's virtual ground at VCM and turns the
+OTA off. sc_cmfb's ports are OUTP, OUTN, INJP, INJN, VCM, VREFP, PHI1, PHI1B, PHI2, PHI2B, PRESET,
+VDD and VSS.
 
 ## Ringamp enable
 
