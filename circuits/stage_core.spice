@@ -56,7 +56,7 @@ Xdac_nc_inv VCM_N_B VCM_N VDD VSS sg13g2_inv_1
 Xamps AMP_IN_P AMP_IN_N VOUTP VOUTN PHI1 AMP_RUN SLEEP VCM VBN VBP VB1N VB1P VDD VSS ringamp_pair
 
 * common-mode feedback into the summing nodes
-Xcmfb VOUTP VOUTN SUM_P SUM_N VCM VREFP PHI1 PHI1B PHI2 PHI2B CM_PRESET VDD VSS sc_cmfb
+Xcmfb VOUTP VOUTN SUM_P SUM_N VCM PHI1 PHI1B PHI2 PHI2B CM_PRESET VDD VSS sc_cmfb
 
 * comparators at +Vref/4 and -Vref/4 (references swapped)
 Xcmp_high VINP VINN VREFP VREFN VCM PHI1E PHI1 STROBE CMP_RST QH QBH VDD VSS strongarm
