@@ -489,8 +489,9 @@ reviewed against the specification and the changed plan alone, after the circuit
 the cmfb and wake-up benches. The reviewer worked the cases in decks of its own: the OTA at
 transistor level with the kit's capacitors, and a loop with 300 ohm switches and a behavioural
 stage common mode, so its figures are estimates. R8-1 to R8-5 are the faults it could show. None
-is fixed yet; the benches that would cover them are not built yet either, and the pending item
-cmfb_range holds them.
+is fixed. The change itself was reverted after the clean-clone run of the stage's configuration,
+in which the first conversion of the linearity bench at slow came 2.4 to 7.2 mV off, the start-up
+case of R8-1 (design notes, CMFB note 10). The rows stand for the next version of the CMFB.
 
 .. list-table::
    :header-rows: 1
@@ -528,19 +529,19 @@ cmfb_range holds them.
      - The 4/4 um triode tail draws 65, 77 and 88 uA (ss, tt, ff), 93 uW at typ, most of the
        0.12 mW line it shares with the clock generator, DAC logic and switch drives.
      - Proposed: bias it at 8 to 10 uA from I_ref and check that CORRECT settles within phi1.
-     - supply_power row (met with it).
+     - supply_power row.
    * - R8-4 kT/C line
      - minor
      - With 180 fF of injection capacitance, about 51 fF of summing-node parasitic and 85 C, the
        sampling noise is 0.126 mV rather than the 0.10 mV line, so the noise line becomes 0.212 mV
        and the SNDR total 59.2 dB.
-     - The model's noise parameters carry the measured capacitances.
+     - Proposed: the model's noise parameters carry the measured capacitances.
      - sndr row at fast.
    * - R8-5 plan text
      - minor
      - The budget still gives 150 fF of injection a side and beta 0.40, and the CMFB's ports lack
        VREFP.
-     - doc/plan_changes.md gives 180 fF, beta about 0.39 and the VREFP port.
+     - Moot after the revert; a new version must state its capacitances and ports.
      - reading.
 
 The reviewer found sound: the level of no correction (VCM + 0.162 V), that the far plates' step

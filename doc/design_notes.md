@@ -387,7 +387,7 @@ G2N.
    VCM - 0.3 V at slow (a second, inverting gain stage with the integrating capacitor as its
    compensation) or a far-plate level in phi2 above VCM.
 
-10. Kept: the turned phases of note 9 with the level of no correction lifted. Each summing node
+10. Tried last: the turned phases of note 9 with the level of no correction lifted. Each summing node
    now has two injection capacitors, 107 fF whose far plate moves to VCM in phi2 and 73 fF (the
    smallest MIM) to VREFP, so a correction of zero needs CORRECT at VCM + 0.16 V, in the middle
    of the amplifier's output range, and both signs of input common mode are in reach. With the
@@ -396,11 +396,20 @@ G2N.
    their charge sharing within phi1 (CORRECT at 0.62 V at PHI1E against 0.52 V in phi2). A tail
    of 2/4 um with 24/3 um devices gave cm_loop 6.7 mV at typ and 11.3 mV at fast and lost the
    cmfb deck's operating point at slow; 32/4 um devices with a 2.5/4 um tail gave 6.2, 5.2 and
-   10.7 mV (typ, slow, fast), still settling at the eighth clock at fast. The kept amplifier has
+   10.7 mV (typ, slow, fast), still settling at the eighth clock at fast. The last amplifier had
    32/4 um devices and a 4/4 um tail: cm_loop 5.6, 7.4 and 6.9 mV, wake-up in 10, 12 and 10
    clocks at typ, slow and fast, and the stage bench's reconstruction error at fast 1.59 mV as
    before (schematic pair, `signoff sim` runs cm_v3d_*, wk_v3d, v3d_wakeup_* and
    v3d_stage_fast). The larger injection capacitance lowers beta by about 3 %.
+   It was then reverted. The clean-clone run of the stage's configuration found the
+   nonlinearity at slow at 2.43 mV and on the eight slow samples at 2.4 to 7.2 mV, against
+   0.8 mV, all of it in the first conversions: without the first level the slow figure is
+   0.16 mV. The benches start from an operating point in which the integrator's virtual ground
+   floats behind capacitors, and the preset, where there is one, holds CORRECT at VCM, 0.16 V
+   below its level of no correction (review R8-1), so the output common mode starts far off and
+   the first residue of -0.68 V lands near VSS. The linearity bench had not been run on this
+   version before the clean-clone run. A version that starts at its level of no correction, with
+   an OTA that reaches the whole correction range (review R8-2), is the next step.
 
 ## Benches and simulation
 

@@ -58,21 +58,11 @@ the two Cs bottom plates is dropped, because it made the output common mode depe
 
 sc_cmfb senses the output common mode at the end of amplification on two 73.5 fF capacitors. In
 phi1 their charge goes to the virtual ground of an integrator, a five-transistor OTA with a 73.5 fF
-integrating capacitor, which takes twice the sensed error off the correction voltage CORRECT every
-clock. Each summing node carries two injection capacitors, 107 fF and 73 fF. Their far plates sit
-at CORRECT in phi1, while the summing nodes are held, and move to VCM (the larger) and VREFP (the
-smaller) in phi2, so the correction is 180 fF x (VCM + 0.16 V - CORRECT) a side. The references
-move the far plates, not the OTA, so nothing slews while the next stage samples. In the first
-version the far plates moved from VCM to CORRECT in phi2, and the OTA slewed CORRECT back for the
-whole of phi2, which at slow with a high input common mode ramped both outputs at about 4 mV/ns
-while the next stage sampled (design notes, CMFB note 9). VREFP's share puts the level of no
-correction 0.16 V above VCM, so that the five-transistor OTA, whose output reaches further up than
-down, can pull CORRECT as low as +50 mV of input common mode needs. It cannot take CORRECT high
-enough with gain for -50 mV (review R8-2). The nominal loop gain is 0.9 a clock (twice the sense
-capacitors over the integrating capacitor, times 0.44). The injection capacitors lower beta from
-about 0.47 to about 0.39. CM_PRESET holds CORRECT and the OTA's virtual ground at VCM and turns the
-OTA off. sc_cmfb's ports are OUTP, OUTN, INJP, INJN, VCM, VREFP, PHI1, PHI1B, PHI2, PHI2B, PRESET,
-VDD and VSS.
+integrating capacitor, which adds twice the sensed error to the correction voltage every clock.
+The correction is injected into both summing nodes through 150 fF capacitors whose far plates
+move from VCM to the correction voltage in phi2. The loop gain is about 0.75 a clock. The
+injection capacitors lower beta from about 0.47 to about 0.40. CM_PRESET shorts the integrating
+capacitor and turns the OTA off.
 
 ## Ringamp enable
 
