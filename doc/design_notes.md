@@ -684,6 +684,24 @@ core at 16 levels that no fit uses. The spectrum bench runs a 4096-point coheren
    sides. The fit deck changes its input on every conversion, and its output common mode differs
    by up to 15 mV between levels; whether that explains the difference was not tested.
 
+10. A model built from block decks instead of the whole-stage fit was tried: Cs/Cf, C_OS and
+    the injection capacitors from the capacitor deck of the sample, the static error over the
+    swing and the dependence on the previous output from 13 held conversions of the pair in its
+    flip-around (benches/lib/pair_flip_around.spice), the plates' lag from a ramp conversion, the
+    frozen noise from .noise weighted by 4 sin^2(pi f T) for auto-zero with T = 25 ns and referred
+    as n (C_sum (1 + Cg/C_OS) + Cg)/Cf (3.24 at typ, Cg = 104 fF from the input node's divider).
+    Against the transistor stage core it agreed within 0.101, 0.741 and 0.396 mV at 16 levels
+    (typ, slow, fast), and against the transistor sine records within 0.286, 0.781 and 0.505 mV
+    rms, conversion by conversion, where 0.1 mV is aimed at. The worst SNDR of five samples was
+    55.5, 55.2 and 53.4 dB, with the frozen noise at 201, 123 and 225 uV per side alone limiting
+    typ to about 61 dB. At fast the stage's gain is about 0.05 % below the pair deck's, whose
+    injection capacitor is a static 150 fF to VCM rather than the CMFB's switched plates, and at
+    slow the pair deck's conversions scatter by 1.2 to 1.4 mV a side. A flip-around deck derived
+    from stage_core itself, with forced decisions and the ramp conversion, is the likely way to
+    meet both; it would cost about 60 s more a run than the pair deck (530 to 590 s for the model
+    bench, 220 to 265 s for each spectrum run, against 740 and 359 s). It was built against the
+    CMFB of CMFB note 10, which was reverted, and did not land; the model stays as in note 9.
+
 ## Sequencer bench and flow
 
 1. The synchronous count with no upper limit changes no output, so the self-checking bench
