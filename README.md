@@ -40,74 +40,78 @@ stage. The datasheet is doc/datasheet.md.
 ## Results
 
 The ringamp pair is drawn (layout/ringamp_pair.py), DRC clean and LVS matched, and simulated
-extracted in its own configuration. The figures below were taken with the schematic pair in the
-stage benches, which carries 25 fF of estimated wiring on each of its internal nodes (V1, CP, CN,
-GN, G2N), and the other blocks as schematics with their estimated wire loads. signoff/stage.toml
-now simulates the extracted pair in every stage bench (see below). The sndr and agreement rows come from the
-numpy stage model (model/) with parameters from block simulations at the same corner and sample.
-The row figures come from `signoff run` on signoff/stage.toml and signoff/ringamp_pair.toml in a
-fresh clone of this revision, the run made before it landed, and the clean-clone CI run of the
-same code (`bash .ci/run` with an empty HOME) gave the same figures. The pair's configuration
-ended SIGNOFF PASS and the stage's SIGNOFF OPEN: every failure is listed in signoff/pending with
-its reason.
+extracted in its own configuration. The stage benches simulate the schematic pair, which carries
+25 fF of estimated wiring on each of its internal nodes (V1, CP, CN, GN, G2N), and the other blocks
+as schematics with their estimated wire loads. The sndr and agreement rows come from the numpy
+stage model (model/) with parameters from block simulations at the same corner and sample. Every
+figure below comes from the clean-clone CI run of this revision (`bash .ci/run` with an empty HOME,
+@CI_TIME@ on 8 cores), which ended SIGNOFF PASS for the pair's configuration and SIGNOFF OPEN for
+the stage's: every failure is listed in signoff/pending with its reason.
 
 | row | limit | typ | slow | fast | status |
 |---|---|---|---|---|---|
-| function_typ: reconstruction error (stage bench) | 1.6 mV | 0.96 | | | met |
-| function: the same at every corner | 1.6 mV | 0.96 | 0.34 | 1.59 | met |
-| residue_nonlinearity (linearity bench, schematic; the specification holds it on extracted ringamps) | 0.8 mV | 0.34 | 0.33 | 0.17 | met on the schematic |
-| residue_nonlinearity_mismatch, 8 samples at slow (schematic) | 0.8 mV | | 0.20 to 0.51 on seven; no value on sample 4 | | missed: sample 4's operating point does not converge |
+| function_typ: reconstruction error (stage bench) | 1.6 mV | 0.963 | | | met |
+| function: the same at every corner | 1.6 mV | 0.963 | 0.344 | 1.586 | met |
+| residue_nonlinearity (linearity bench, schematic; the specification holds it on extracted ringamps) | 0.8 mV | 0.218 | 0.327 | 0.120 | met on the schematic |
+| residue_nonlinearity_mismatch, 8 samples at slow (schematic) | 0.8 mV | | 0.17 to 0.51 on seven, 0.856 on sample 1 | | missed on sample 1 |
 | settling after a 0.4 V step (settling bench) | 1 mV | 0.034 | 0.035 | 0.049 | met |
-| supply_power (power bench) | 1.2 mW | 0.65 | | | met |
+| supply_power (power bench) | 1.2 mW | 0.649 | | | met |
 | powerdown_current (powerdown bench) | 5 uA | | | 2.44 | met |
 | wakeup (wakeup bench, input common mode 50 mV high) | 16 clocks | 7 | no value | 7 | missed at slow |
-| ringamp_stability (stability bench) | 0.1 mV | 0.037 | 0.040 | 0.059 | met |
-| cm_loop (cmfb bench) | 10 mV | 8.96 | 5.07 | 7.87 | met |
+| ringamp_stability (stability bench) | 0.1 mV | 0.037 | 0.039 | 0.058 | met |
+| cm_loop (cmfb bench) | 10 mV | 8.98 | 5.07 | 7.87 | met |
 | bias_startup (startup bench) | 200 ns | 117 | 178 | 62 | met |
-| pair_settling (pair_step bench, extracted pair alone; shielded layout, `signoff run` in the work tree) | 1 mV | 0.161 | 0.363 | 0.058 | met |
-| sndr (spectrum bench, model, worst of 5 samples) | 58 dB min | 56.9 | 50.2 | 52.8 | missed |
-| sfdr, stretch (spectrum bench, model, worst of 5 samples) | 70 dB min | 63.7 | 57.9 | 59.0 | missed |
-| model_agreement (model bench, model against the schematic stage core) | 0.25 mV | 0.108 | 2.41 | 0.886 | met at typ, missed at slow and fast |
+| pair_settling (pair_step bench, extracted pair alone) | 1 mV | 0.161 | 0.363 | 0.058 | met |
+| sndr (spectrum bench, model, worst of 5 samples) | 58 dB min | 56.9 | 50.2 (no value on sample 3) | 52.7 | missed |
+| sfdr, stretch (spectrum bench, model, worst of 5 samples) | 70 dB min | 63.7 | 57.9 | 58.9 | missed |
+| model_agreement (model bench, model against the schematic stage core) | 0.25 mV | 0.109 | 2.41 | 0.895 | met at typ, missed at slow and fast |
 | logic_bench (logic bench, failed checks, RTL and gates) | 0 | 0 | | | met |
 | logic_reset (logic bench, unknown outputs after reset in Icarus) | 0 | 0 | | | met |
 | flow_violations (flow bench, routed sequencer) | 0 | 0 | | | met |
 | flow_setup_slack, flow_hold_slack (flow bench, slow and fast, 5 % derate) | 0 ns min | 8.88, 0.129 | | | met |
 
-The settling bench also reads residues of +/-0.8 V, the ends of the full scale: 0.15, 0.58 and
-0.13 mV at typ, slow and fast, against the plan's aim of 0.2 mV for the ringamp.
+The settling bench also reads residues of +/-0.8 V, the ends of the full scale: 0.152, 0.578 and 0.130 mV at typ,
+slow and fast, against the plan's aim of 0.2 mV for the ringamp. The linearity bench prints the
+fit's gain and input-referred offset beside the nonlinearity: the residue gain is 1.9945, 1.9970 and 1.9915 at typ,
+slow and fast, so it is 0.28, 0.15 and 0.43 % short of 2 against the plan's 0.1 %.
 
 The ringamps are the revised ones (doc/plan_changes.md, "Ringamp and its bias"): every current
 comes from the bias generator's reference, stage 1 is a bias-enhanced inverter whose NMOS gate is
 coupled from the input and tied to the reference mirror in auto-zero, and stage 2 has the AP-CMOS
 devices between diode loads that the output stage mirrors. They settle without a limit cycle at
-every corner, and the first cut's three failed attempts, this fourth one and two other directions
-tried beside it are in doc/design_notes.md. What remains open is recorded there and in
-signoff/pending: at slow the wake-up bench, whose input common mode is 50 mV high, finds the late
-residues 1 % small, because the CMFB amplifier slews its correction node for the whole of phi2
-(ringamp note 29); the open-loop gain is 62 to 64 dB rather than the plan's 67 dB, so the
-reconstruction error at fast, 1.59 mV, is a gain error with little margin; and the extracted
-pair carries 36 to 55 fF on its internal nodes against the 25 fF designed for (layout note 11).
+every corner. The plan's targets for the ringamp beyond the rows are not met yet, and each stands
+in signoff/pending with its figure:
 
-The drawn pair used to put 24 mV of differential offset on the residue (layout note 9). Its
-floating nets now see the same coupling on both sides, and the stage benches simulate it
-extracted. These figures come from `signoff sim` runs with `--samples 0` on this configuration:
+| plan target | typ | slow | fast | aim | bench |
+|---|---|---|---|---|---|
+| residue gain short of 2 | 0.28 % | 0.15 % | 0.43 % | 0.1 % | linearity (CI run) |
+| dependence on the previous conversion, input-referred | 0.099 mV | 2.23 mV | 0.92 mV | 0.10 mV | `make memory` |
+| coherent 9.6875 MHz sine, 64 conversions: SNDR, SFDR before the backend | 63.5, 65.2 dB | 62.2, 64.2 dB | 57.1, 58.2 dB | 65, 72 dB | `make sine` |
+| the same through an ideal 9-bit backend | 60.4, 66.4 dB | 59.4, 65.1 dB | 56.3, 58.2 dB | | `make sine` |
+| noise frozen on the ringamp input, per side (.noise from 1 kHz, estimate) | 187 uV | | | about 80 uV | noise deck |
 
-| bench, extracted pair | typ | slow |
-|---|---|---|
-| stage: reconstruction error | 1.135 mV | 0.700 mV |
-| linearity: nonlinearity | 0.470 mV | 0.531 mV |
-| linearity: offset, input-referred | 0.091 mV | 0.029 mV |
-| linearity: fitted gain | 1.9942 | 1.9971 |
-| settling: 0.4 V step, and at full swing | 0.223 mV, 0.14 mV | 0.451 mV, 2.35 mV |
+The memory and sine figures come from the make targets on this circuit (schematic, design notes
+benches 16 and 17), the noise from the model's noise deck. Output devices and loads at 0.5 um
+brought the gain error to 0.20, 0.11 and 0.29 %, but the stage bench then found no operating point
+at slow, so that change was not kept (ringamp notes 31 to 37). A CMFB whose far plates are moved by
+the references in phi2 woke the stage at slow in 12 clocks, but the first conversions of the
+linearity bench at slow then came 2.4 to 7.2 mV off while the output common mode settled from its
+start, so it was reverted (CMFB notes 9 and 10, review R8).
 
-The same linearity run on the schematic pair at typ gives 0.202 mV, 0.008 mV and 1.9949, and the
-table above has the schematic pair's stage and settling figures. Before the change the extracted
-pair gave 12.2 mV (typ) and 10.1 mV (slow) of input-referred offset on the linearity bench.
+The drawn pair used to put 24 mV of differential offset on the residue (layout note 7). Its
+floating nets now lie between shields on VSS with the same spans and crossings as their twins, so
+the worst difference in coupling between the two sides fell from 2.69 to 1.07 fF
+(scripts/pair_coupling.py on the extracted netlist), and with the extracted pair in the stage the
+linearity bench's input-referred offset is 0.09 mV at typ and 0.03 mV at slow, down from 12.2 and
+10.1 mV (layout notes 9 and 10, `signoff sim` runs). The stage benches stay on the schematic pair,
+because the redrawn pair carries 36 to 55 fF on its internal nodes, and with it the reconstruction
+error at fast is 2.31 mV against the function row's 1.6 mV (layout note 11, pending item
+stage_extracted_pair).
 
 The model solves each side's flip-around charge balance with a residual fitted on twelve
 conversions of the stage core with its decisions forced from the bench, each input now inside the
 segment of its decision (stage model note 9), and draws what that fit leaves in the differential
-residue as a random term. With the revised ringamps that term is 0.22 mV rms at typ, 1.23 mV at slow and 0.64 mV at fast, and the model agrees with the transistor stage core within 0.108 mV at typ, 0.886 mV at fast and 2.41 mV at slow. The worst SNDR of five samples is 56.9 dB at typ, 52.8 dB at fast and 50.2 dB at slow: the ringamps' gain error adds in the D Vref/2 pattern with the capacitor mismatch, and at slow the fit's sides differ by about 1 % in Cs/Cf. The sequencer meets its rows: 12837 checks on the RTL and as
+residue as a random term. With the revised ringamps that term is 0.22 mV rms at typ, 1.23 mV at slow and 0.64 mV at fast, and the model agrees with the transistor stage core within 0.109 mV at typ, 0.895 mV at fast and 2.41 mV at slow. The worst SNDR of five samples is 56.9 dB at typ, 52.7 dB at fast and 50.2 dB at slow (four samples there: the threshold search of slow sample 3 stops at 'timestep too small'): the ringamps' gain error adds in the D Vref/2 pattern with the capacitor mismatch, and at slow the fit's sides differ by about 1 % in Cs/Cf. The sequencer meets its rows: 12837 checks on the RTL and as
 many on the synthesised gates with no failure, no unknown output after reset, and the routed block
 with no violation and 8.88 ns of setup and 0.129 ns of hold slack at the slow and fast Liberty
 corners with a 5 % derate.
@@ -154,7 +158,7 @@ crossed corners, where the first cut gave 20 to 41 mV at 1.08 V and lost its ope
 hot, and the revised bias generator starts within 98 to 132 ns everywhere. `make
 crossed` runs these benches at the eight crossed corners.
 
-The planted faults are caught in the run before landing: the bias start-up fault by the start-up
+The planted faults are caught in the clean-clone CI run: the bias start-up fault by the start-up
 row (2000 ns and 273 ns against 200 ns), the layout fault, in which the gates of each
 common-centroid group follow A B A B while the halves sit A B B A, by LVS, the sequencer fault,
 whose release synchroniser is cleared only on a clock edge, by the logic bench, and the
@@ -164,46 +168,42 @@ model. That [[fault]] entry waits in signoff/pending until the sndr row passes w
 signoff judges a catch only against a row that passes, and its fifteen spectrum runs would add
 about half an hour to CI.
 
-Run times of the row benches, one ngspice thread each (a command bench runs its decks one after
-another), from their run folders. The previous revision's figures come from its clean-clone CI run
-with eight runs at a time on 8 cores. This revision's come from one run of each bench at its
-slowest corner while other simulations kept the 8 cores overloaded (load 7 to 10), so they run
-high by about 0 to 40 % against the same benches unchanged.
+Run times of the row benches in the clean-clone CI run of this revision, one ngspice thread each
+(a command bench runs its decks one after another), from their run folders. For its first 40
+minutes that run shared the 8 cores with other simulations (load up to 16), so the linearity,
+stage, wake-up and settling runs took up to twice their usual time; the benches that ran after
+that (spectrum, model, cmfb, stability) show the machine's normal speed.
 
-| bench | runs in CI | previous revision, seconds a run | this revision, seconds (corner) |
-|---|---|---|---|
-| model (fit deck, thresholds, 16-level stage core) | 3 | 522 to 597 | 740 (slow) |
-| wakeup | 3 | 510 to 552 | 726 (slow) |
-| linearity | 3 corners and 8 samples at slow | 53 to 486 | 578 (slow) |
-| power | 1 | 468 | 671 (typ) |
-| stage | 3, and 1 for the capacitor fault | 317 to 361 | 416 (slow) |
-| spectrum (capacitors, fit deck, thresholds, Ron, noise, model) | 3 corners x 5 samples | 228 to 351 | 359 (slow, sample 1) |
-| cmfb | 3 | 267 to 317 | 364 (slow) |
-| settling (0.4 V and 0.8 V residues) | 3 | 196 to 246 | 341 (slow) |
-| stability | 3 | 136 to 174 | 173 (slow) |
-| powerdown | 1 | 160 | 105 (fast) |
-| flow (stock OpenROAD flow on 2 cores, then STA at slow and fast) | 1 | 73 | not rerun |
-| startup | 3, and 3 for the bias fault | 16 to 19 | 27 (slow) |
-| logic | 2 | under 1 | not rerun |
-| pair_step, extracted | 3 | 143 to 182 | 304 (slow) |
+| bench | runs in CI | seconds a run |
+|---|---|---|
+| linearity | 3 corners and 8 samples at slow | 559 to 1050 (shared machine) |
+| stage | 3, and 1 for the capacitor fault | 823 to 845 (shared machine) |
+| wakeup | 3 | 625 to 686 (shared machine) |
+| model (fit deck, thresholds, 16-level stage core) | 3 | 581 to 652 |
+| power | 1 | 491 (shared machine) |
+| cmfb | 3 | 313 to 328 |
+| settling (0.4 V and 0.8 V residues) | 3 | 294 to 312 (shared machine) |
+| spectrum (capacitors, fit deck, thresholds, Ron, noise, model) | 3 corners x 5 samples | 271 to 343 |
+| stability | 3 | 161 to 181 |
+| flow (stock OpenROAD flow on 2 cores, then STA at slow and fast) | 1 | 100 |
+| powerdown | 1 | 82 |
+| startup | 3, and 3 for the bias fault | 24 to 26 |
+| logic | 1, and 1 for the sequencer fault | under 2 |
+| pair_step, extracted | 3 | 473 to 486 (shared machine) |
 
-Summed over its runs, the previous revision's CI took about 284 minutes of one thread, and
-`bash .ci/run` took 47 minutes on 8 cores. This revision saves about 25 of those thread-minutes:
-the threshold search runs with a 1 ns largest step (about 50 s less in each of the 18 model and
-spectrum runs), the sampling deck with 100 ps (10 s less in each spectrum run) and the power-down
-bench with 10 ns through its sleep (70 s), and KLU runs the decks with the sequencer about 11 %
-faster (the stage bench at typ in 414 s of CPU against 468 s), while it gives the stage-core decks
-nothing and slows the extracted pair, which stays on the sparse solver. One CI run therefore takes
-about 260 thread-minutes, which is over the 180 that CI allows. The longest run is the model bench
-at slow, about 540 s in the previous run's conditions and 740 s in today's, within the 15 minutes
-allowed for one run.
-
-Most of the time is in the eleven linearity runs (about 78 thread-minutes), the fifteen spectrum
-runs (about 58, four fifths of it in the fit deck), the three wake-up runs (about 27) and the three
-model runs (about 26). ngspice spends 92 % of a stage-core run evaluating the devices, the
-whole-stage decks need their 1 ns step and their warm-up clocks (doc/design_notes.md, benches notes
-16 to 19), and they save only a few nodes each, so what is left to cut is the number of whole-stage
-clocks simulated in CI. The linearity run of slow sample 4 stops at its operating point after 53 s.
+`bash .ci/run` took 69 minutes: the stage's rows 3170 s and its three faults 393 s, the pair's
+configuration with DRC, LVS, extraction, its row and its fault about 10 minutes. The runs add up
+to about 430 minutes of one thread on the shared machine. On a quiet machine the previous
+revision's runs added up to about 284, and this revision saves about 25 of those: the threshold
+search runs with a 1 ns largest step, the sampling deck with 100 ps, the power-down bench with
+10 ns through its sleep, and the stage's configuration uses KLU, which runs the decks with the
+sequencer about 11 % faster (benches notes 20 to 22). That leaves about 260 thread-minutes, over the
+180 that one CI run may take, and a CI machine with 2 cores would need about 130 minutes against
+its 120-minute stop (pending item ci_time). Most of the time is in the eleven linearity runs, the
+fifteen spectrum runs (four fifths of each in the model's whole-stage fit deck), the wake-up runs
+and the model runs. The whole-stage decks need their 1 ns step and their warm-up clocks (benches
+notes 21 and 23), so what is left to cut is the number of whole-stage clocks in CI, above all a
+model whose parameters come from cheaper block decks (stage model note 10).
 
 ## Tools
 

@@ -12,37 +12,36 @@ synthesised sequencer sleeps and wakes the stage.
 The stage meets its transistor rows at every corner on the schematic ring amplifiers, with
 estimated wiring on their internal nodes, except the wake-up row at slow. The model's SNDR, its
 agreement with the transistors at slow and fast, and the nonlinearity on one slow mismatch sample
-are not met yet. Those rows are listed as open below, with their figures.
+(0.856 mV) are not met yet. Those rows are listed as open below, with their figures.
 
 ## Results
 
-Figures come from `signoff run` on signoff/stage.toml and signoff/ringamp_pair.toml in a fresh
-clone of this revision, the run made before it landed; the clean-clone CI run of the same code
-gave the same figures. "Schematic" is a transistor simulation with
+Figures come from the clean-clone CI run of this revision (`signoff run` on signoff/stage.toml
+and signoff/ringamp_pair.toml). "Schematic" is a transistor simulation with
 estimated wire loads, "extracted" one of the drawn pair with its extracted capacitance, and
 "model" the numpy stage model with parameters from block simulations at the same corner.
 
 | row | limit | typ | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| function_typ: reconstruction error | 1.6 mV | 0.96 | | | schematic | met |
-| function: the same at every corner | 1.6 mV | 0.96 | 0.34 | 1.59 | schematic | met |
-| residue_nonlinearity | 0.8 mV | 0.34 | 0.33 | 0.17 | schematic (the specification holds it on extracted ringamps) | met on the schematic |
-| residue_nonlinearity_mismatch, 8 samples | 0.8 mV | | 0.20 to 0.51 on seven, no value on one | | schematic | open |
+| function_typ: reconstruction error | 1.6 mV | 0.963 | | | schematic | met |
+| function: the same at every corner | 1.6 mV | 0.963 | 0.344 | 1.586 | schematic | met |
+| residue_nonlinearity | 0.8 mV | 0.218 | 0.327 | 0.120 | schematic (the specification holds it on extracted ringamps) | met on the schematic |
+| residue_nonlinearity_mismatch, 8 samples | 0.8 mV | | 0.17 to 0.51 on seven, 0.856 on one | | schematic | open |
 | settling after a 0.4 V step | 1 mV | 0.034 | 0.035 | 0.049 | schematic | met |
 | supply_power | 1.2 mW | 0.65 | | | schematic | met |
 | powerdown_current, clock stopped | 5 uA | | | 2.44 | schematic | met |
 | wakeup | 16 clocks | 7 | no value | 7 | schematic | open |
-| sndr, worst of 5 samples | 58 dB min | 56.9 | 50.2 | 52.8 | model | open |
-| sfdr, worst of 5 samples (stretch) | 70 dB min | 63.7 | 57.9 | 59.0 | model | open |
-| ringamp_stability | 0.1 mV | 0.037 | 0.040 | 0.059 | schematic | met |
-| cm_loop | 10 mV | 8.96 | 5.07 | 7.87 | schematic | met |
+| sndr, worst of 5 samples | 58 dB min | 56.9 | 50.2 (four samples) | 52.7 | model | open |
+| sfdr, worst of 5 samples (stretch) | 70 dB min | 63.7 | 57.9 (four samples) | 58.9 | model | open |
+| ringamp_stability | 0.1 mV | 0.037 | 0.039 | 0.058 | schematic | met |
+| cm_loop | 10 mV | 8.98 | 5.07 | 7.87 | schematic | met |
 | bias_startup | 200 ns | 117 | 178 | 62 | schematic | met |
-| model_agreement at 16 levels | 0.25 mV | 0.108 | 2.41 | 0.886 | model and schematic | open at slow and fast |
+| model_agreement at 16 levels | 0.25 mV | 0.109 | 2.41 | 0.895 | model and schematic | open at slow and fast |
 | logic_bench, failed checks | 0 | 0 | | | RTL and gate netlist | met |
 | logic_reset, unknown outputs | 0 | 0 | | | RTL and gate netlist | met |
 | flow_violations | 0 | 0 | | | routed sequencer | met |
 | flow setup and hold slack, 5 % derate | 0 ns min | 8.88 / 0.129 | | | routed sequencer, slow and fast Liberty | met |
-| pair_settling, the drawn pair alone | 1 mV | 0.196 | 0.282 | 0.049 | extracted | met |
+| pair_settling, the drawn pair alone | 1 mV | 0.161 | 0.363 | 0.058 | extracted | met |
 
 The settling bench also reads residues of +/-0.8 V: 0.15, 0.58 and 0.13 mV at typ, slow and fast
 (schematic). At slow the wake-up bench, whose input common mode is 50 mV high, finds its late
