@@ -34,7 +34,7 @@ build/wake_sequencer.spice: build/wake_sequencer.json scripts/netlist_to_spice.p
 	$(PYTHON) scripts/netlist_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice \
 		--top wake_sequencer --output $@
 
-# drawn ringamp pair, which the stage benches simulate extracted
+# drawn ringamp pair
 layout: build/gds/ringamp_pair.gds build/lvs/ringamp_pair.spice build/lvs/ringamp.spice
 
 # LVS view: the schematic without its estimated wire loads, which the layout draws as real wires
@@ -73,17 +73,17 @@ flow: | build/deps.stamp
 	$(PYTHON) flow/run_flow.py
 
 # the stage model's command benches at one corner
-model: all layout
+model: all
 	signoff sim signoff/stage.toml model --corner $(CORNER)
 
-spectrum: all layout
+spectrum: all
 	signoff sim signoff/stage.toml spectrum --corner $(CORNER)
 
 # Sweeps and block benches kept out of CI; results go to doc/design_notes.md
-comparator: all layout
+comparator: all
 	signoff sim signoff/stage.toml comparator --corner slow
 
-readout: all layout
+readout: all
 	signoff sim signoff/stage.toml readout --corner $(CORNER)
 
 # block benches at the crossed corners
@@ -100,7 +100,7 @@ build/nodzd/ringamp.spice: $(wildcard circuits/*.spice)
 	cp circuits/*.spice build/nodzd/
 	grep -v '^XDZ' circuits/ringamp.spice > $@
 
-ringamp-transfer: all layout build/nodzd/ringamp.spice
+ringamp-transfer: all build/nodzd/ringamp.spice
 	@status=0; \
 	signoff sim signoff/stage.toml ringamp_transfer --corner typ,slow,fast \
 		--out build/signoff/ringamp_transfer || status=1; \
@@ -108,11 +108,11 @@ ringamp-transfer: all layout build/nodzd/ringamp.spice
 		--out build/signoff/ringamp_transfer.nodzd || status=1; \
 	exit $$status
 
-ringamp-loop: all layout
+ringamp-loop: all
 	signoff sim signoff/stage.toml ringamp_loop --corner typ,slow,fast --out build/signoff/ringamp_loop
 
 # process corners, the crossed ones, then the eight mismatch samples at slow
-ringamp-quiescent: all layout
+ringamp-quiescent: all
 	@status=0; \
 	signoff sim signoff/stage.toml ringamp_quiescent --schematic --corner typ,slow,fast \
 		--out build/signoff/ringamp_quiescent || status=1; \
@@ -123,14 +123,14 @@ ringamp-quiescent: all layout
 	exit $$status
 
 # whole stage core: memory of the previous conversion, and a coherent sine, three runs at a time
-memory: all layout
+memory: all
 	signoff sim signoff/stage.toml memory --corner typ,slow,fast -j 3 --out build/signoff/memory
 
-sine: all layout
+sine: all
 	signoff sim signoff/stage.toml sine --corner typ,slow,fast -j 3 --out build/signoff/sine
 
 # CPU seconds of one whole-stage clock: the stage bench simulates 25 clocks at typical
-cputime: all layout
+cputime: all
 	@start=$$(date +%s); signoff sim signoff/stage.toml stage --corner typ; end=$$(date +%s); \
 	echo "stage bench: $$((end - start)) s for 25 clocks, $$(( (end - start) / 25 )) s a clock"
 
