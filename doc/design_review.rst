@@ -551,3 +551,22 @@ gain budget, the sleep current in preset (5 pA at ss, 21 nA at ff), and the CPU 
 check the switches' sizing at ss, the OTA's random offset, the differential error that a common-mode
 error causes, the ringamps' headroom with the shifted common mode, or wiring parasitics. It
 computed the charge drawn from VREFP each clock (8.6 to 68.6 fC at ss) without showing a failure.
+
+Findings in use
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 30 30 22
+
+   * - Name
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R9-1 power-up state
+     - minor
+     - Powered up with SLEEP low and RST_N high, the sequencer's count can start past its AMP_EN
+       value, so READY rises with the ringamps stopped.
+     - The datasheet requires RST_N low, or SLEEP high, until the supply is up and CLK runs.
+     - reading.

@@ -31,7 +31,7 @@ stage. The datasheet is doc/datasheet.md.
 | VCM | in | common mode, VDD/2 |
 | CLK | in | 20 MHz; high samples (phi1), low amplifies (phi2) |
 | SLEEP | in | high puts the stage to sleep at once, low wakes it |
-| RST_N | in | asynchronous reset, active low |
+| RST_N | in | asynchronous reset, active low; hold it low, or SLEEP high, while the supply comes up and until CLK runs |
 | VOUTP, VOUTN | out | residue, 2 vin - D Vref, held for the next stage until PHI2E falls |
 | DH, DL | out | thermometer decisions, D = DH + DL - 1 |
 | READY | out | high from the 15th clock after SLEEP falls |
@@ -70,8 +70,10 @@ the stage's: every failure is listed in signoff/pending with its reason.
 | flow_violations (flow bench, routed sequencer) | 0 | 0 | | | met |
 | flow_setup_slack, flow_hold_slack (flow bench, slow and fast, 5 % derate) | 0 ns min | 8.88, 0.129 | | | met |
 
-The settling bench also reads residues of +/-0.8 V, the ends of the full scale: 0.152, 0.578 and 0.130 mV at typ,
-slow and fast, against the plan's aim of 0.2 mV for the ringamp. The linearity bench prints the
+With the input held over many conversions, the settling bench also reads residues of +/-0.8 V,
+the ends of the full scale: 0.152, 0.578 and 0.130 mV at typ, slow and fast, against the plan's
+aim of 0.2 mV for the ringamp. After a full-scale residue of the opposite sign, a full-scale
+residue does not settle within the amplify phase at any corner. The linearity bench prints the
 fit's gain and input-referred offset beside the nonlinearity: the residue gain is 1.9945, 1.9970 and 1.9915 at typ,
 slow and fast, so it is 0.28, 0.15 and 0.43 % short of 2 against the plan's 0.1 %.
 

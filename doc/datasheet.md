@@ -43,8 +43,9 @@ estimated wire loads, "extracted" one of the drawn pair with its extracted capac
 | flow setup and hold slack, 5 % derate | 0 ns min | 8.88 / 0.129 | | | routed sequencer, slow and fast Liberty | met |
 | pair_settling, the drawn pair alone | 1 mV | 0.161 | 0.363 | 0.058 | extracted | met |
 
-The settling bench also reads residues of +/-0.8 V: 0.15, 0.58 and 0.13 mV at typ, slow and fast
-(schematic). At slow the wake-up bench, whose input common mode is 50 mV high, finds its late
+With the input held over many conversions, the settling bench also reads residues of +/-0.8 V:
+0.15, 0.58 and 0.13 mV at typ, slow and fast (schematic). After a full-scale residue of the
+opposite sign, a full-scale residue does not settle within the amplify phase at any corner. At slow the wake-up bench, whose input common mode is 50 mV high, finds its late
 residues 1 % small, because the common-mode loop's amplifier slews its correction for the whole
 amplify phase.
 
@@ -60,7 +61,7 @@ ff, 1.32 V, 85 C with best-case passives (fast). VCM is VDD/2 and VREFP - VREFN 
 | VCM | in | common mode, VDD/2 |
 | CLK | in | 20 MHz, 50 % duty; high samples (phi1), low amplifies (phi2) |
 | SLEEP | in | high puts the stage to sleep at once; falling starts the wake-up sequence |
-| RST_N | in | asynchronous reset, active low |
+| RST_N | in | asynchronous reset, active low; hold it low, or SLEEP high, while the supply comes up and until CLK runs |
 | VOUTP, VOUTN | out | residue per side, valid to the next stage when its PHI2E falls |
 | DH, DL | out | thermometer decisions, D = DH + DL - 1, updated at PHI2D |
 | READY | out | high once the common-mode loop has settled after a wake-up |
@@ -95,8 +96,10 @@ before PHI2D captures the decision.
 
 SLEEP high or RST_N low clears the sequencer's flip-flops through their asynchronous resets, so
 the bias turns off, the ringamps go to their sleep state and READY falls even if CLK stops on the
-same edge. Only the release is synchronised. Clocks are counted as CLK rising edges after SLEEP
-falls:
+same edge. Only the release is synchronised. The flip-flops have no power-on reset, so RST_N
+must be held low, or SLEEP high, while the supply comes up and until CLK runs. Otherwise the
+count can start past its AMP_EN value, and READY then rises with the ringamps stopped. Clocks
+are counted as CLK rising edges after SLEEP falls:
 
 | clock | event |
 |---|---|
