@@ -11,7 +11,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PYTHONPYCACHEPR
 
 .PHONY: all deps sequencer layout layout-png test pytest signoff pending logic flow model spectrum comparator readout crossed ringamp-transfer ringamp-loop ringamp-quiescent memory sine cputime clean
 
-all: sequencer
+all: sequencer build/next_stage_core.spice layout
 
 # Debian packages that the build and the tests use
 build/deps.stamp:
@@ -34,7 +34,17 @@ build/wake_sequencer.spice: build/wake_sequencer.json scripts/netlist_to_spice.p
 	$(PYTHON) scripts/netlist_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice \
 		--top wake_sequencer --output $@
 
-# drawn ringamp pair
+# The benches' next stage: the core with 200 fF Cs and Cf, under its own name. The copy must
+# change exactly the four capacitor lines.
+build/next_stage_core.spice: circuits/stage_core.spice
+	@mkdir -p build
+	sed -e 's/^\.subckt stage_core /.subckt next_stage_core /' -e 's/^\.ends stage_core/.ends next_stage_core/' \
+		-e '/^Xc[sf]_[pn] /s/ w=16.33u l=16.33u$$/ w=11.55u l=11.55u/' $< > $@.tmp
+	test "$$(grep -c ' w=11.55u l=11.55u$$' $@.tmp)" = 4
+	test "$$(grep -c '^\.subckt next_stage_core ' $@.tmp)" = 1
+	mv $@.tmp $@
+
+# drawn ringamp pair, which every stage bench simulates extracted
 layout: build/gds/ringamp_pair.gds build/lvs/ringamp_pair.spice build/lvs/ringamp.spice
 
 # LVS view: the schematic without its estimated wire loads, which the layout draws as real wires

@@ -1,4 +1,5 @@
 Ringamp: small-signal loop gain of one side at its settled bias, with the stage's feedback network and the next-stage load
+.include circuits/ringamp.spice
 .include circuits/ringamp_bias.spice
 .include circuits/bootstrap_switch.spice
 .include circuits/vcm_switch.spice

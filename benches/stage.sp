@@ -2,12 +2,13 @@ Residue stage: reconstruction error over held inputs, with the wake-up sequencer
 .include circuits/residue_stage.spice
 .include circuits/stage_core.spice
 .include build/wake_sequencer.spice
-.include benches/lib/next_stage.spice
+.include benches/lib/next_stage_driven.spice
 .include benches/lib/references.spice
 
-* held differential inputs, conversions 16 to 24 (READY rises at clock 15); clock k is the CLK
-* rising edge at 50 + 50 k ns, the first after SLEEP falls at 60 ns being clock 1
-.param lv16=-0.70 lv17=0.55 lv18=-0.10 lv19=0.30 lv20=-0.45 lv21=0.05 lv22=0.75 lv23=-0.25
+* differential inputs of conversions 16 to 24, one conversion each, with both full-scale jumps
+* (READY rises at clock 15); clock k is the CLK rising edge at 50 + 50 k ns, the first after
+* SLEEP falls at 60 ns being clock 1
+.param lv16=-0.10 lv17=0.75 lv18=-0.75 lv19=0.30 lv20=-0.45 lv21=0.55 lv22=0.05 lv23=-0.70
 + lv24=0.15
 
 Vdd VDD 0 {vdd}
@@ -41,28 +42,27 @@ Xinn INN_SOURCE VINN 0 rsil w=2u l=13u
 
 Xdut VINP VINN VREFP VREFN VCM CLK SLEEP RST_N VOUTP VOUTN DH DL READY VDD 0 residue_stage
 
-* next stage, sampling on this stage's PHI2E
-Xload VOUTP VOUTN xdut.xcore.phi2 xdut.xcore.phi2b xdut.xcore.phi2e xdut.xcore.phi1 VREFP VREFN VCM
-+ VDD_NEXT 0 next_stage
+* next stage, on the inverted clock
+Xnext VOUTP VOUTN CLK VREFP VREFN VCM VDD_NEXT 0 next_stage_driven
 Cdh DH 0 5f
 Cdl DL 0 5f
 Cready READY 0 5f
 
-.save v(VDD) v(xrefs.refp_source) v(xrefs.refn_source) v(VINP) v(VINN) v(DH) v(DL) v(READY) v(VOUTP) v(VOUTN) v(xdut.xcore.phi2e) v(xdut.xcore.phi1e)
-+ v(xload.cs_p) v(xload.sum_p) v(xload.cs_n) v(xload.sum_n)
+.save v(VDD) v(xrefs.refp_source) v(xrefs.refn_source) v(VINP) v(VINN) v(DH) v(DL) v(READY) v(VOUTP) v(VOUTN) v(xnext.xcore.phi1e)
++ v(xdut.xcore.phi1e) v(xnext.xcore.cs_p) v(xnext.xcore.sum_p) v(xnext.xcore.cs_n) v(xnext.xcore.sum_n)
 
 .control
 tran 1n 1255n
 let vin_diff = v(VINP) - v(VINN)
-let held_p = v(xload.cs_p) - v(xload.sum_p)
-let held_n = v(xload.cs_n) - v(xload.sum_n)
+let held_p = v(xnext.xcore.cs_p) - v(xnext.xcore.sum_p)
+let held_n = v(xnext.xcore.cs_n) - v(xnext.xcore.sum_n)
 let supply = v(VDD)[0]
 let vref = v(xrefs.refp_source)[0] - v(xrefs.refn_source)[0]
 let half = supply / 2
 let clock = 16
 while clock <= 24
   let start = (50 + 50 * clock - 5) * 1e-9
-  meas tran t_hold when v(xdut.xcore.phi2e)=$&half fall=1 from=$&start
+  meas tran t_hold when v(xnext.xcore.phi1e)=$&half fall=1 from=$&start
   let start = t_hold - 30e-9
   meas tran t_sample when v(xdut.xcore.phi1e)=$&half fall=1 from=$&start
   let t_read = t_hold + 0.15e-9
