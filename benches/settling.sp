@@ -75,14 +75,30 @@ while index < 16
   let reads[index] = m_side_p - m_side_n
   let index = index + 1
 end
-echo "settle: sign=1 previous=0 normal=$&reads[0] long=$&reads[1]"
-echo "settle: sign=1 previous=0.4 normal=$&reads[2] long=$&reads[3]"
-echo "settle: sign=-1 previous=0 normal=$&reads[4] long=$&reads[5]"
-echo "settle: sign=-1 previous=-0.4 normal=$&reads[6] long=$&reads[7]"
-echo "settle_full: sign=1 previous=-0.8 normal=$&reads[8] long=$&reads[9]"
-echo "settle_full: sign=1 previous=0.8 normal=$&reads[10] long=$&reads[11]"
-echo "settle_full: sign=-1 previous=0.8 normal=$&reads[12] long=$&reads[13]"
-echo "settle_full: sign=-1 previous=-0.8 normal=$&reads[14] long=$&reads[15]"
+let normal = reads[0]
+let long = reads[1]
+echo "settle: sign=1 previous=0 normal=$&normal long=$&long"
+let normal = reads[2]
+let long = reads[3]
+echo "settle: sign=1 previous=0.4 normal=$&normal long=$&long"
+let normal = reads[4]
+let long = reads[5]
+echo "settle: sign=-1 previous=0 normal=$&normal long=$&long"
+let normal = reads[6]
+let long = reads[7]
+echo "settle: sign=-1 previous=-0.4 normal=$&normal long=$&long"
+let normal = reads[8]
+let long = reads[9]
+echo "settle_full: sign=1 previous=-0.8 normal=$&normal long=$&long"
+let normal = reads[10]
+let long = reads[11]
+echo "settle_full: sign=1 previous=0.8 normal=$&normal long=$&long"
+let normal = reads[12]
+let long = reads[13]
+echo "settle_full: sign=-1 previous=0.8 normal=$&normal long=$&long"
+let normal = reads[14]
+let long = reads[15]
+echo "settle_full: sign=-1 previous=-0.8 normal=$&normal long=$&long"
 
 * output waveform for the datasheet
 let vout_diff = v(VOUTP) - v(VOUTN)

@@ -547,6 +547,23 @@ G2N.
     of about 0.57 a clock (slow, sample 1). Extrapolated, level 0 still sits about 12 mV off its
     final common mode after six clocks, close to the spread of up to 15 mV between levels in stage
     model note 9.
+24. The stage, linearity and settling benches held each input over many conversions, and their
+    next stage was the input network alone, sampling on this stage's phases, with its Cs and Cf
+    plates left floating in its amplify phase. Every amplification therefore started from the
+    state that its own residue had left. A real next stage leaves its Cs plates at its DAC level
+    and its Cf plates at its own residue, and its comparators' plates at VSS. Those benches now
+    load the stage with a copy of the core whose Cs and Cf are 200 fF (build/next_stage_core.spice,
+    made by the Makefile), clocked by its own clock generator on the inverted CLK and loaded by
+    400 fF a side, and read the residue where it samples (its PHI1E falling). The linearity levels
+    come in a fixed shuffled order with both full-scale jumps, the stage bench converts each level
+    once with both full-scale jumps, and the settling bench reads a 0.4 V step from a residue of
+    0 and full-scale residues after the opposite full scale beside the held cases. With the
+    schematic pair the linearity bench then gives 0.206 mV at typ and 2.01 mV at slow (gain
+    1.9881), and a +0.8 V residue after -0.8 V ends 1.9 mV (typ) and 16.5 mV (slow) short of its
+    long value (runs lin_driven_sch and set_driven_sch). signoff/slow_hot.toml runs the three
+    benches at ss, 1.08 V, 85 C with worst-case passives.
+25. In an ngspice `echo`, `$&reads[0]` expands to nothing. The settling deck copies each element
+    into a scalar first.
 
 ## Layout of the ringamp pair
 
