@@ -45,34 +45,41 @@ Xgnp GN F1B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 * switch loads the input as much as its junctions, so the NMOS carries mid-rail alone
 * (0.3 um has the least resistance per gate area there at slow) and a short PMOS covers
 * the top of the range.
-Xsnn INN TRK SN VSS sg13_lv_nmos w=6u l=0.3u ng=2
-Xsnp INN TRKB SN VDD sg13_lv_pmos w=2u l=0.13u ng=1
-Xspn INP TRK SP VSS sg13_lv_nmos w=6u l=0.3u ng=2
-Xspp INP TRKB SP VDD sg13_lv_pmos w=2u l=0.13u ng=1
+Xsnn INN TRK SN VSS sg13_lv_nmos w=1.2u l=0.3u ng=1 ; scaled with C1 for the same RC
+Xsnp INN TRKB SN VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
+Xspn INP TRK SP VSS sg13_lv_nmos w=1.2u l=0.3u ng=1
+Xspp INP TRKB SP VDD sg13_lv_pmos w=0.4u l=0.13u ng=1
 
 * sampling capacitors, top plate on the input side
-Xc1pa SN GP cap_cmim w=7u l=7u ; C1 = two unit capacitors, exact 2:1 with C2
-Xc1pb SN GP cap_cmim w=7u l=7u
-Xc1na SP GN cap_cmim w=7u l=7u
-Xc1nb SP GN cap_cmim w=7u l=7u
+Xc1pa SN GP cap_cmim w=3u l=3u ; C1 = two 14 fF units, exact 2:1 with C2
+Xc1pb SN GP cap_cmim w=3u l=3u
+Xc1na SP GN cap_cmim w=3u l=3u
+Xc1nb SP GN cap_cmim w=3u l=3u
 
 * bottom plates to VSS after sampling
-Xretn SN RET VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-Xretp SP RET VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+Xretn SN RET VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 ; scaled with C1
+Xretp SP RET VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1
 
 * threshold step on GP, C2 from VCM to VREFN
-Xc2p BP GP cap_cmim w=7u l=7u ; smallest cap_cmim
-Xbcn BP TRK VCM VSS sg13_lv_nmos w=1u l=0.3u ng=1 ; only needs the tracking phase
-Xbrn BP RET VREFN VSS sg13_lv_nmos w=8u l=0.13u ng=2 ; step settles within about 0.1 ns
-Xbrp BP RETB VREFN VDD sg13_lv_pmos w=16u l=0.13u ng=4 ; VREFP for the -Vref/4 instance
+Xc2p BP GP cap_cmim w=3u l=3u ; one unit, mismatch about 0.3 % at 3 x 3 um
+Xbcn BP TRK VCM VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 ; only needs the tracking phase
+Xbrn BP RET VREFN VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ; step settles within about 0.1 ns
+Xbrp BP RETB VREFN VDD sg13_lv_pmos w=3u l=0.13u ng=1 ; VREFP for the -Vref/4 instance
 
 * matching C2 on GN, held at VREFN through copies of the step switches
-* The tail's turn-on pulls both gates down by about 50 mV through the input pair. Unless
+* The tail's turn-on pulls both gates down through the input pair. Unless
 * both C2 bottom plates see the same switch impedance, the gates part by a few millivolts
 * while the latch decides, a dynamic offset of 5 to 10 mV at the input.
-Xc2n BN GN cap_cmim w=7u l=7u
-Xbnn BN VDD VREFN VSS sg13_lv_nmos w=8u l=0.13u ng=2
-Xbnp BN VSS VREFN VDD sg13_lv_pmos w=16u l=0.13u ng=4
+Xc2n BN GN cap_cmim w=3u l=3u
+Xbnn BN VDD VREFN VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+Xbnp BN VSS VREFN VDD sg13_lv_pmos w=3u l=0.13u ng=1
+
+* estimated wiring
+* Each gate node is about 60 fF in all, so a few fF of wire moves the gain and is kept here.
+Xwgp GP VSS cparasitic c=2f
+Xwgn GN VSS cparasitic c=2f
+Xwsn SN VSS cparasitic c=1f
+Xwsp SP VSS cparasitic c=1f
 
 * gate nodes to ground in reset
 Xrgp GP RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small, it only has to clear a floating node

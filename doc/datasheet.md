@@ -68,7 +68,7 @@ ff, 1.32 V, 85 C with best-case passives (fast). VCM is VDD/2 and VREFP - VREFN 
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 The outputs drive the next stage's sampling network directly: 200 fF sampling and 200 fF feedback
-capacitors behind a bootstrapped switch, two comparator inputs of 164 to 200 fF, and about 35 fF
+capacitors behind a bootstrapped switch, two comparator inputs of 36 to 39 fF, and about 35 fF
 of wiring per side.
 
 ## Timing

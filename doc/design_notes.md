@@ -311,9 +311,9 @@ G2N.
    under 1 nA.
 4. A first clock generator measured the phi2-to-phi1 gap from phi2d, which falls a gate later than
    phi2. Phi1 now waits for both phi2 and phi2d to be low.
-5. Open: each comparator input is about 300 fF, because the smallest cap_cmim (73.5 fF) sets the
-   threshold network. The two comparators of the next stage add about 0.6 pF to each ringamp
-   output behind their input switches.
+5. The first threshold network used 7 x 7 um units (73.5 fF), taken for the smallest cap_cmim,
+   and each comparator input was about 300 fF. That is the rfcmim minimum. The cmim PCell goes
+   down to 1.14 um (cmim_minLW), and the units are now 3 x 3 um, about 14 fF (note 13).
 6. The next stage's comparators opened their input switches on the edge that samples the residue
    and kicked the outputs by 75 to 100 mV. The comparators now sample on PHI1. The read-out bench
    gives 0.091 mV at typ and 0.035 mV at fast between the outputs just before PHI2E and the held
@@ -335,9 +335,43 @@ G2N.
 11. At fast_cold_high the gaps PHI2E to PHI2, PHI1 to PHI2 and PHI2 to PHI1 were 0.299, 0.499 and
     0.487 ns against 0.3 and 0.5 ns. The last was short in the first cut too. P2EDLY and P1DLY are
     now dlygate4sd3 and a dlygate4sd1 follows the P2GONE delay.
-12. Open: each comparator input is 164 to 200 fF against the plan's 150 fF, because the input
-    switch's channel adds about as much as C1's plates. The low threshold at slow is -192.3 mV,
-    inside the 10 mV budget with 2.3 mV to spare.
+12. With 7 x 7 um units each comparator input was 164 to 200 fF against the plan's 150 fF,
+    because the input switch's channel added about as much as C1's plates. With the 3 x 3 um
+    units of note 13 it is 36 to 39 fF. The threshold furthest from Vref/4 is now the low one at
+    typ, -193.1 mV, inside the 10 mV budget with 3.1 mV to spare.
+13. C1 and C2 are now 3 x 3 um units (two and one, about 14 fF each), and the input, return and
+    C2 step switches were scaled with them by about a fifth, so their RC is unchanged. Estimated
+    wiring of 2 fF on each gate node and 1 fF on each plate node was added, because it is no
+    longer small next to C1. Each gate node is about 60 fF in all, so the signal reaching the
+    gates fell from 0.62 to 0.47 of the input at typ (held gates before the strobe, same copy of
+    the deck as below). The input pair's and the latch's own offsets are therefore about a third
+    larger referred to the input. This was not simulated with mismatch. The unit capacitors'
+    mismatch moves the thresholds by under 1 mV (1 sigma). Comparator bench, schematic, run
+    folders build/signoff/cmp_before (7 x 7 um) and build/signoff/cmp_small (3 x 3 um):
+
+    | figure | typ | slow | fast |
+    |---|---|---|---|
+    | decision after STROBE, 1 mV overdrive | 1.236 to 1.162 ns | 2.249 to 2.218 ns | 0.884 to 0.820 ns |
+    | margin from the slowest decision to PHI2D | 0.536 to 0.606 ns | 0.404 to 0.447 ns | 0.457 to 0.522 ns |
+    | threshold, high | +200.7 to +203.0 mV | +200.5 to +201.5 mV | +201.1 to +206.0 mV |
+    | threshold, low | -197.6 to -193.1 mV | -192.3 to -194.0 mV | -197.8 to -193.8 mV |
+    | input capacitance | 182.8 to 38.7 fF | 186.2 to 38.4 fF | 170.1 to 36.4 fF |
+    | kick on a 400 fF node at PHI1 | 7.8 to 1.7 mV | 4.0 to 1.0 mV | 12.8 to 2.6 mV |
+    | two comparators' power | 22.2 to 15.9 uW | 17.3 to 12.1 uW | 28.9 to 21.4 uW |
+    | logic power | 43.0 to 43.0 uW | 35.7 to 35.7 uW | 52.7 to 52.7 uW |
+    | comparators' sleep current | 12.3 to 11.2 nA | 0.49 to 0.52 nA | 221 to 217 nA |
+
+    DAC errors were 0 at every corner in both runs. The midpoint of the two thresholds moved from
+    +1.6 to +5.0 mV at typ and from +1.7 to +6.1 mV at fast (+4.1 to +3.7 mV at slow), an offset
+    common to both comparators rather than an error of the step.
+
+    At the next tracking each input draws the charge that its VSS-returned plate needs: 53.5 fC
+    at typ before, 12.4 fC now (12.7 fC at slow). It is less than C1 times the input voltage,
+    because the gate switches lift the floating plate before the input switch closes. The figure
+    is the integrated current of the bench's third comparator, from a copy of the comparator deck
+    that saves the internal nodes. With two comparators on each ringamp output the charge there
+    falls from about 107 to 25 fC, so the dip at the start of amplification should shrink in
+    proportion. The stage, linearity and settling benches were not run with this change.
 
 ## Sampling switch, VCM switch and CMFB
 

@@ -40,10 +40,10 @@ gates see the same impedance when the tail turns on.
 
 The comparators therefore sample on PHI1, 0.32 to 0.71 ns after PHI1E has fixed the residue on the
 summing nodes (clock_gen bench, fast to slow), and their switching charge lands on a node whose
-charge is already held. Each input is loaded by 164 to 200 fF, against the 150 fF the plan allows,
-because the input switch's channel adds about as much as C1's plates. PHI2D rises a dlygate4sd3
-after PHI2 and falls with it, 0.40 to 0.54 ns after the slowest decision with 1 mV of overdrive
-(comparator bench), so the ringamps run 0.43 to 0.56 ns later than in the first cut.
+charge is already held. Each input is loaded by 36 to 39 fF (3 x 3 um units, two for C1 and one
+for C2). PHI2D rises a dlygate4sd3 after PHI2 and falls with it, 0.45 to 0.61 ns after the
+slowest decision with 1 mV of overdrive (comparator bench), so the ringamps run 0.43 to 0.56 ns
+later than in the first cut.
 
 The decisions are taken into two flip-flops of dac_logic at the rising edge of PHI2D. An
 undecided comparator leaves both outputs low, which gives DH = 0 and DL = 1, so D = 0. The DAC
