@@ -5,9 +5,9 @@
 XPDINV pdb PD VDD VSS sg13g2_inv_1
 
 * beta multiplier core
-XM1 ng ng VSS VSS sg13_lv_nmos w=10u l=1u ng=2 $ wide for weak inversion at 5 uA
+XM1 ng ng VSS VSS sg13_lv_nmos w=10u l=1u ng=2 $ wide for weak inversion
 XM2 pg2 ng nr VSS sg13_lv_nmos w=40u l=1u ng=8 $ four times M1, sets the current with the resistor
-XR1 nr VSS VSS rsil w=0.5u l=850u $ about 12 kohm for 5 uA at typ
+XR1 nr VSS VSS rsil w=0.5u l=425u $ about 6 kohm for 10 uA at typ, which the ringamps need to slew
 XM3 pg2 pg2 VDD VDD sg13_lv_pmos w=4u l=2u ng=1 $ long for matching and output resistance
 XM4 ng pg2 VDD VDD sg13_lv_pmos w=4u l=2u ng=1 $ same as M3
 
