@@ -27,8 +27,8 @@ transfer by more than the function row's error.
 
 ## Comparator threshold network
 
-Each comparator samples its input on the bottom plates of its own capacitors, C1 of 147 fF a side
-(two 7 um cap_cmim units). While PHI1 is high the gate nodes are held at VDD and the bottom plates
+Each comparator samples its input on the bottom plates of its own capacitors, C1 of 28 fF a side
+(two 3 um cap_cmim units). While PHI1 is high the gate nodes are held at VDD and the bottom plates
 track the inputs through an NMOS of 0.3 um and a short PMOS. PHI1 falling opens the gate switches,
 which fixes the charge, then the input switches open, the bottom plates are pulled to VSS, and a
 single unit C2 steps from VCM to VREFN on GP. Pulling the plates to VSS inverts the input at the
@@ -79,9 +79,14 @@ wake-up bench, simulates 45 clocks. signoff runs the decks in parallel on the ma
 The stability figure is the worst peak-to-peak of VOUTP, VOUTN and their difference over the
 last 20 ns of a ten times longer amplification, at residues of zero, +0.4 V and about +/-0.76 V.
 The cmfb bench changes D on every conversion while the input common mode steps by +50 mV and
-back. The next-stage load is the input network of a stage scaled by two (bootstrap switches,
-200 fF capacitors, a summing-node reset switch and two comparators), sampling on this stage's
-PHI2E.
+back. In the stage, linearity and settling benches the next stage is a copy of the core with 200 fF
+Cs and Cf, on its own clock generator from the inverted CLK, so its Cs plates sit at its DAC level
+and its Cf plates at its own residue when it starts to sample, and its comparators' plates at VSS.
+The linearity levels come in a shuffled order with both full-scale jumps, and the settling bench
+adds a 0.4 V step from a residue of 0 and full-scale residues after the opposite full scale. The
+other whole-stage benches load the stage with the input network of a stage scaled by two
+(bootstrap switches, 200 fF capacitors, a summing-node reset switch and two comparators),
+sampling on this stage's PHI2E.
 
 ## Stage model
 
@@ -107,7 +112,7 @@ The first cut's dead zone came from diode stacks that did not fit in 1.08 V at s
 its internal stages sat in weak inversion at mid-rail while its output devices switched fully on,
 so at slow the output slewed faster than the first stage could turn round and the loop
 limit-cycled. The revised ringamp takes every current from the bias generator's reference I_ref
-(the beta-multiplier core with rsil, about 5 uA at typ), so the ratio of its internal poles to
+(the beta-multiplier core with rsil, about 10 uA at typ), so the ratio of its internal poles to
 its output's slew and bandwidth follows the reference rather than the thresholds. The plan's
 replica loop for the dead zone is replaced by mirrors, and the AP devices now stand between diode
 loads.
@@ -126,7 +131,7 @@ near 1.7, so the approach to the final value is linear rather than a relay's. VB
 come from class-AB stacks in the bias generator, each a copy of half a load under a copy of a
 quarter of an AP device, fed by I_ref, so that at balance each load carries 2 I_ref, each AP
 device 4 I_ref and the output stage I_ref/2 at every corner. The 1:4 load mirror, not the head and tail, sets the slewing
-current (34 to 58 uA); the head and tail cut the output stage off outside EN. The DZD devices
+current, so I_ref sets the slew rate. The head and tail cut the output stage off outside EN. The DZD devices
 stay as in the first cut. Every bias line carries 0.3 pF of cap_cmim.
 
 In sleep, IN is pulled to VDD, V1, CN, GN and G2N to VSS and CP to VDD, and the bias generator
