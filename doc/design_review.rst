@@ -570,3 +570,9 @@ Findings in use
        value, so READY rises with the ringamps stopped.
      - The datasheet requires RST_N low, or SLEEP high, until the supply is up and CLK runs.
      - reading.
+   * - R9-2 full-scale jumps
+     - serious
+     - With a real next stage, a +0.8 V residue after -0.8 V ended 16.5 mV short at slow and
+       91 mV at ss, 1.08 V, 85 C.
+     - Comparator units of 3 um and I_ref doubled.
+     - settling, linearity and stage benches; signoff/slow_hot.toml.

@@ -298,6 +298,26 @@ G2N.
     0.037, 0.040 and 0.059 mV at typ, slow and fast with the candidate (final_stability). The
     quiescent and transfer benches were not run on it, and its noise is unchanged, far from the
     80 uV aimed at.
+38. With the driven next stage of benches note 24, a full-scale residue after the opposite full
+    scale started phi2 with both outputs pulled toward VSS by the next stage's comparator plates
+    and its Cs and Cf plates, then slewed at about 33 mV/ns a side at slow and 25 mV/ns at ss,
+    1.08 V, 85 C. The output current is a quarter of the stage-2 load current, so it scales with
+    I_ref, which was about 5 uA at typ, 3.9 uA at slow and 4.1 uA at ss hot (op of the bias
+    generator alone). A scratch copy of the settling deck with only the full-scale jumps
+    (+0.8 V after -0.8 V and the reverse, each against a ten times longer phi2; schematic pair,
+    driven next stage, run folders build/scratch/fs_*) gave, in mV:
+
+    | circuit | slow | ss, 1.08 V, 85 C |
+    |---|---|---|
+    | as it was | 14.5, 16.1 | 90.9, 94.0 |
+    | I_ref doubled (XR1 425 um) | 2.3, 1.2 | 13.3, 13.1 |
+    | I_ref tripled (XR1 283 um) | 1.85, 0.26 | 4.5, 3.75 |
+    | comparator units of 3 um (comparator note 13) | 1.27, 0.40 | 10.2, 9.86 |
+    | both, I_ref doubled | 1.19, 0.29 | 0.75, 0.24 |
+
+    Tripling I_ref raised the slew at ss hot only from about 25 to 37 mV/ns a side. The stage now
+    has both changes. With I_ref doubled and the previous comparators the supply power at typ was
+    1.067 mW (power bench, build/scratch/k2_rows_typ), and the bias starts in 106 ns at slow.
 
 ## Comparator, clock generator and DAC logic
 
