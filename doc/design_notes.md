@@ -318,6 +318,28 @@ G2N.
     Tripling I_ref raised the slew at ss hot only from about 25 to 37 mV/ns a side. The stage now
     has both changes. With I_ref doubled and the previous comparators the supply power at typ was
     1.067 mW (power bench, build/scratch/k2_rows_typ), and the bias starts in 106 ns at slow.
+39. Changes to the drawn ringamp on top of the doubled I_ref, with the previous comparators, on
+    the same scratch deck (schematic, run folders fs_*, errors in mV, +0.8 V after -0.8 V and the
+    reverse; slew is the steepest 2 ns slope from 5 ns into phi2, a side, at ss hot):
+
+    | change | ss, 1.08 V, 85 C | slow | slew at ss hot |
+    |---|---|---|---|
+    | none | 13.3, 13.1 | 2.3, 1.2 | |
+    | output devices at twice the width (mirror 1:2) | 0.80, 0.49 | 0.92, 0.13 | 54, 50 mV/ns |
+    | loads at half the width (mirror 1:2) | 1.50, 1.06 | 1.24, 0.34 | 48, 43 mV/ns |
+    | head and tail at twice the width | 5.26, 4.59 | 1.61, 0.38 | 39, 31 mV/ns |
+    | AP devices and their stack copies at twice the width | 5.16, 4.63 | | 39, 33 mV/ns |
+    | mirror 1:2 with head and tail at twice the width | 0.47, 0.14 | 1.03, 0.22 | 69, 59 mV/ns |
+    | mirror 1:2 with the AP devices at twice the width | 0.61, 0.31 | 0.95, 0.18 | 61, 56 mV/ns |
+
+    The output mirror, not the head and tail, bounds the slew, and near the rails the head, its
+    EN switch and the output device share about 150 mV at ss hot. None of these showed a limit
+    cycle in the long phases, and the mirror 1:2 with the wider head and tail gave 0.040 and
+    0.060 mV on the stability bench at slow and fast (schematic). At slow about 1 mV stays on the
+    +0.8 V jump whatever the slew, with the output common mode about 21 mV below its settled level
+    when the residue is read, which points at the CMFB. These changes redraw the pair and were not
+    taken, because the comparator change and the doubled I_ref alone settle the jumps at ss hot
+    (0.75 and 0.24 mV on this deck).
 
 ## Comparator, clock generator and DAC logic
 
