@@ -56,7 +56,7 @@ def residue_transfer(runs, out):
         axis.plot(*zip(*points), "o", ms=3, color=colour, label=f"D = {segment:+d}")
     axis.set_xlabel("differential input (V)")
     axis.set_ylabel("residue (V)")
-    axis.set_title("Residue transfer, typ (schematic, linearity bench)", fontsize=9)
+    axis.set_title("Residue transfer, typ (extracted pair, linearity bench)", fontsize=9)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
     finish(figure, out / "residue_transfer.png")
@@ -65,7 +65,7 @@ def residue_transfer(runs, out):
 def nonlinearity(runs, out):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        samples = linearity_samples(runs, corner)
+        samples = sorted(linearity_samples(runs, corner))
         xs = [vin - d * vref / 2 for vin, res, d, vref in samples]
         ys = [res for vin, res, d, vref in samples]
         mean_x, mean_y, gain = fit_line(xs, ys, "inputs")
@@ -74,10 +74,9 @@ def nonlinearity(runs, out):
         axis.plot([s[0] for s in samples], deviation, ".-", lw=0.8, label=corner)
     axis.axhline(0.8, color="k", lw=0.6, ls="--")
     axis.axhline(-0.8, color="k", lw=0.6, ls="--")
-    axis.set_ylim(-1.2, 1.2)
     axis.set_xlabel("differential input (V)")
     axis.set_ylabel("deviation, input-referred (mV)")
-    axis.set_title("Residue nonlinearity, linearity bench (schematic)", fontsize=9)
+    axis.set_title("Residue nonlinearity, shuffled levels (extracted pair)", fontsize=9)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
     finish(figure, out / "nonlinearity.png")
@@ -90,7 +89,7 @@ def settling(runs, out):
     axis.plot((time[window] - 425e-9) * 1e9, values[window, 0], lw=1)
     axis.set_xlabel("time from the start of phi2 (ns)")
     axis.set_ylabel("VOUTP - VOUTN (V)")
-    axis.set_title("Settling to a +0.4 V residue, typ (schematic, settling bench)", fontsize=9)
+    axis.set_title("+0.4 V residue after a residue of 0, typ (extracted pair)", fontsize=9)
     axis.grid(alpha=0.3)
     finish(figure, out / "settling.png")
 
@@ -130,7 +129,7 @@ def wakeup(runs, out):
         logic.plot(edges, level * 0.8 + 1.2 * (len(names) - 1 - index), lw=1)
         logic.text(-1.0, 1.2 * (len(names) - 1 - index) + 0.2, name, fontsize=7, ha="right")
     logic.set_yticks([])
-    logic.set_title("Wake-up, typ (schematic with the synthesised sequencer)", fontsize=9)
+    logic.set_title("Wake-up, typ (extracted pair, synthesised sequencer)", fontsize=9)
     analog.plot(edges, values[window, 5], lw=0.8)
     analog.set_ylabel("VOUTP - VOUTN (V)", fontsize=8)
     analog.set_xlabel("clock edges after SLEEP falls")
