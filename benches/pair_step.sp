@@ -51,6 +51,11 @@ Xflip VINP VINN VOUTP VOUTN VREFP VREFN VCM PHI1 PHI1B PHI1E PHI2 PHI2B PHI2E
 Cdh DH 0 5f
 Cdl DL 0 5f
 
+* The next stage's comparator gates float behind their capacitors while it amplifies, as at
+* t = 0, and at fast the operating point failed without a start there.
+.nodeset v(xflip.xload.xcmp_high.gp)={vdd} v(xflip.xload.xcmp_high.gn)={vdd}
++ v(xflip.xload.xcmp_low.gp)={vdd} v(xflip.xload.xcmp_low.gn)={vdd}
+
 .save v(VDD) v(PHI2E) v(xflip.xload.cs_p) v(xflip.xload.sum_p) v(xflip.xload.cs_n) v(xflip.xload.sum_n)
 
 .control
