@@ -9,10 +9,13 @@ with dead-zone degeneration. Sampling is bootstrapped, the comparators are Stron
 capacitor-ratio thresholds, a switched-capacitor loop sets the output common mode, and a small
 synthesised sequencer sleeps and wakes the stage.
 
-The stage meets its transistor rows at every corner on the schematic ring amplifiers, with
-estimated wiring on their internal nodes, except the wake-up row at slow. The model's SNDR, its
-agreement with the transistors at slow and fast, and the nonlinearity on one slow mismatch sample
-(0.856 mV) are not met yet. Those rows are listed as open below, with their figures.
+Every stage bench simulates the drawn ringamp pair extracted. With a changing input and a real
+next stage, the stage settles every residue within the amplify phase at every corner, full-scale
+jumps of the opposite sign included, and meets its power, power-down, settling and common-mode
+rows. The reconstruction error misses its 1.6 mV at typ, at fast and at ss, 1.08 V, 85 C, because
+the drawn pair's residue gain is 0.5 to 0.7 % short of 2, and the nonlinearity at slow misses its
+0.8 mV after full-scale jumps. The stability row, the wake-up row at slow and the model's rows are
+not met either. Those rows are listed as open below, with their figures.
 
 ## Results
 
@@ -147,8 +150,8 @@ four coupling capacitors sit in a row between the NMOS and PMOS blocks over a Me
 is DRC clean and LVS matched, 9216 um2 with 931 fF of extracted wiring, and the extracted pair
 meets its settling row. The floating gate nets of each side lie between shields on VSS, and each
 has the same track spans and trunk height as its twin, so the two sides see the same coupling.
-The stage benches simulate the schematic pair, because with the extracted pair's 36 to 55 fF on
-its internal nodes the reconstruction error at fast is 2.31 mV, over the function row's 1.6 mV.
+Every stage bench simulates the extracted pair. Its internal nodes carry 36 to 55 fF of wiring
+against the 25 fF that the schematic estimates, and that is where its gain goes.
 
 ![Ringamp pair layout](ringamp_pair_layout.png)
 

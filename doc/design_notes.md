@@ -640,6 +640,13 @@ G2N.
     benches at ss, 1.08 V, 85 C with worst-case passives.
 25. In an ngspice `echo`, `$&reads[0]` expands to nothing. The settling deck copies each element
     into a scalar first.
+26. With the 3 um comparator units and the doubled I_ref together, pair_step lost its operating
+    point at fast in the clean-clone run (gmin and source stepping failed, then "Transient op
+    failed, timestep too small"), while either change alone converged by source stepping.
+    itl1 = 500, gminsteps and srcsteps of 100 and rshunt = 1e9 did not help. A nodeset of the
+    next stage's comparator gates at VDD, where they sit while that stage tracks, converged by
+    dynamic gmin stepping, and `signoff run signoff/ringamp_pair.toml` then passed with 0.121,
+    0.117 and 0.024 mV at typ, slow and fast.
 
 ## Layout of the ringamp pair
 
