@@ -34,14 +34,22 @@ build/wake_sequencer.spice: build/wake_sequencer.json scripts/netlist_to_spice.p
 	$(PYTHON) scripts/netlist_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice \
 		--top wake_sequencer --output $@
 
-# The benches' next stage: the core with 200 fF Cs and Cf, under its own name. The copy must
-# change exactly the four capacitor lines.
-build/next_stage_core.spice: circuits/stage_core.spice
+# The benches' next stage: the core with 200 fF Cs and Cf, under its own name, with its ringamps
+# from their schematic, which halves the cost of its amplifier against the extracted pair. The
+# copy must change exactly the four capacitor lines and the pair's instance.
+build/next_stage_core.spice: circuits/stage_core.spice circuits/ringamp_pair.spice circuits/ringamp.spice
 	@mkdir -p build
 	sed -e 's/^\.subckt stage_core /.subckt next_stage_core /' -e 's/^\.ends stage_core/.ends next_stage_core/' \
-		-e '/^Xc[sf]_[pn] /s/ w=16.33u l=16.33u$$/ w=11.55u l=11.55u/' $< > $@.tmp
+		-e '/^Xc[sf]_[pn] /s/ w=16.33u l=16.33u$$/ w=11.55u l=11.55u/' \
+		-e '/^Xamps /s/ ringamp_pair$$/ next_ringamp_pair/' circuits/stage_core.spice > $@.tmp
+	sed -e '/^\.include/d' -e 's/^\.subckt ringamp_pair /.subckt next_ringamp_pair /' \
+		-e 's/ ringamp$$/ next_ringamp/' -e 's/^\.ends.*/.ends next_ringamp_pair/' circuits/ringamp_pair.spice >> $@.tmp
+	sed -e 's/^\.subckt ringamp /.subckt next_ringamp /' -e 's/^\.ends ringamp/.ends next_ringamp/' \
+		circuits/ringamp.spice >> $@.tmp
 	test "$$(grep -c ' w=11.55u l=11.55u$$' $@.tmp)" = 4
-	test "$$(grep -c '^\.subckt next_stage_core ' $@.tmp)" = 1
+	test "$$(grep -c '^\.subckt next_stage_core \|^\.subckt next_ringamp_pair \|^\.subckt next_ringamp ' $@.tmp)" = 3
+	test "$$(grep -c '^X.* next_ringamp_pair$$' $@.tmp)" = 1
+	test "$$(grep -c '^X.* next_ringamp$$' $@.tmp)" = 2
 	mv $@.tmp $@
 
 # drawn ringamp pair, which every stage bench simulates extracted
@@ -64,10 +72,13 @@ layout-png: build/gds/ringamp_pair.gds
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run at once, each with its log in build/, printed when all have ended.
 signoff: all layout
-	@status=0; for config in $(CONFIGS); do \
-		signoff run $$config || status=1; \
-	done; $(MAKE) --no-print-directory pending; exit $$status
+	@status=0; pids=""; for config in $(CONFIGS); do \
+		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
