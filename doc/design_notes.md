@@ -647,6 +647,15 @@ G2N.
     next stage's comparator gates at VDD, where they sit while that stage tracks, converged by
     dynamic gmin stepping, and `signoff run signoff/ringamp_pair.toml` then passed with 0.121,
     0.117 and 0.024 mV at typ, slow and fast.
+27. With the driven next stage and both pairs extracted, the first clean-clone run of this
+    revision took about 16 minutes for each stage run and about 33 for each linearity run under
+    full load, and it would have needed about 140 minutes against CI's 120. Its configurations
+    also ran one after another, so the pair's and the ss-hot configuration's runs left five of
+    the eight cores idle for about 40 minutes. The next stage now simulates its ringamps from
+    their schematic (build/next_stage_core.spice renames the pair and the ringamp to
+    next_ringamp_pair and next_ringamp), and `make signoff` starts the configurations at once.
+    In that first run the linearity bench gave 0.174, 0.902 and 0.172 mV at typ, slow and fast,
+    0.782 and 1.09 mV on slow samples 1 and 2, and the stage bench 1.88, 1.37 and 2.67 mV.
 
 ## Layout of the ringamp pair
 
