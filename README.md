@@ -226,7 +226,7 @@ On a fresh machine, as root, with the kit under `$PDK_ROOT`:
 
 | command | what it does |
 |---|---|
-| `make signoff` | builds the sequencer netlist and the pair's layout, runs `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make signoff` | builds the sequencer netlist, the next stage's copy of the core and the pair's layout, runs `signoff run` on every configuration in signoff/ at once (logs in build/NAME.signoff.log, printed at the end), then prints signoff/pending |
 | `make test` | the test command: builds, runs the unit tests (pytest), then the same sign-off |
 
 `make comparator`, `make readout CORNER=slow`, `make ringamp-transfer`, `make ringamp-loop`,
@@ -255,7 +255,7 @@ the datasheet's curves from build/signoff/stage/spec.
 | layout/ | the ringamp pair's layout script (klayout.db and the kit's PCells) and its picture script |
 | rtl/ | the wake-up sequencer in SystemVerilog |
 | scripts/ | synthesis of the sequencer to kit cells, the netlist writer and the datasheet's plots |
-| benches/ | ngspice decks; benches/lib holds the next-stage load, the references, the tie-cell enables and the pair's flip-around environment shared by pair_step and the ringamp benches; benches/post the measurement scripts; benches/logic the sequencer's Icarus testbenches and their command script |
-| signoff/ | the locked limits, the stage's and the pair's sign-off configurations and the pending list; signoff/crossed the crossed-corner configuration, kept out of CI |
+| benches/ | ngspice decks; benches/lib holds the next-stage loads (the input network alone, and the driven next stage built from the core by the Makefile), the references, the tie-cell enables and the pair's flip-around environment shared by pair_step and the ringamp benches; benches/post the measurement scripts; benches/logic the sequencer's Icarus testbenches and their command script |
+| signoff/ | the locked limits, the stage's and the pair's sign-off configurations, the stage's rows at ss, 1.08 V, 85 C (slow_hot.toml) and the pending list; signoff/crossed the crossed-corner block benches, kept out of CI |
 | tests/ | unit tests of the scripts; tests/faults the planted faults |
 | doc/ | the datasheet with its plots, design notes, the design review, the changes to the plan and the pair's layout picture |
