@@ -39,173 +39,178 @@ stage. The datasheet is doc/datasheet.md.
 
 ## Results
 
-The ringamp pair is drawn (layout/ringamp_pair.py), DRC clean and LVS matched, and simulated
-extracted in its own configuration. The stage benches simulate the schematic pair, which carries
-25 fF of estimated wiring on each of its internal nodes (V1, CP, CN, GN, G2N), and the other blocks
-as schematics with their estimated wire loads. The sndr and agreement rows come from the numpy
-stage model (model/) with parameters from block simulations at the same corner and sample. Every
-figure below comes from the clean-clone CI run of this revision (`bash .ci/run` with an empty HOME,
-@CI_TIME@ on 8 cores), which ended SIGNOFF PASS for the pair's configuration and SIGNOFF OPEN for
-the stage's: every failure is listed in signoff/pending with its reason.
+The ringamp pair is drawn (layout/ringamp_pair.py), DRC clean and LVS matched, and every stage
+bench simulates it extracted. The other blocks are schematics with their estimated wire loads. In
+the stage, linearity and settling benches the next stage is a copy of the core with 200 fF Cs and
+Cf on its own clock generator from the inverted CLK, so each amplification starts as it does in
+the pipeline: that stage's Cs plates at its DAC level, its Cf plates at its own residue and its
+comparators' plates at VSS. The linearity bench converts its 33 levels in a shuffled order with
+both full-scale jumps, and the stage bench converts each of its nine levels once, with both
+jumps. The other whole-stage benches load the stage with the next stage's input network alone.
+The sndr and agreement rows come from the numpy stage model (model/) with parameters from block
+simulations at the same corner and sample. The figures come from the clean-clone CI run of
+a3af725 (`bash .ci/run` with an empty HOME, 99 minutes on 8 cores), whose circuits and benches are
+those of this revision. It ended SIGNOFF PASS for the pair's configuration and SIGNOFF OPEN for the
+stage's and the ss-hot one: every failure is listed in signoff/pending with its reason.
 
 | row | limit | typ | slow | fast | status |
 |---|---|---|---|---|---|
-| function_typ: reconstruction error (stage bench) | 1.6 mV | 0.963 | | | met |
-| function: the same at every corner | 1.6 mV | 0.963 | 0.344 | 1.586 | met |
-| residue_nonlinearity (linearity bench, schematic; the specification holds it on extracted ringamps) | 0.8 mV | 0.218 | 0.327 | 0.120 | met on the schematic |
-| residue_nonlinearity_mismatch, 8 samples at slow (schematic) | 0.8 mV | | 0.17 to 0.51 on seven, 0.856 on sample 1 | | missed on sample 1 |
-| settling after a 0.4 V step (settling bench) | 1 mV | 0.034 | 0.035 | 0.049 | met |
-| supply_power (power bench) | 1.2 mW | 0.649 | | | met |
-| powerdown_current (powerdown bench) | 5 uA | | | 2.44 | met |
+| function_typ: reconstruction error (stage bench) | 1.6 mV | 1.88 | | | missed at typ |
+| function: the same at every corner | 1.6 mV | 1.88 | 1.38 | 2.69 | missed at typ and fast |
+| residue_nonlinearity (linearity bench) | 0.8 mV | 0.178 | 0.903 | 0.184 | missed at slow |
+| residue_nonlinearity_mismatch, 8 samples at slow | 0.8 mV | | 0.782, 1.10, 1.37, 0.832, 0.858, 1.64, 1.26, 1.73 | | missed on 7 of 8 |
+| settling after a 0.4 V step, from a residue of 0 and held (settling bench) | 1 mV | 0.109 | 0.838 | 0.043 | met |
+| full-scale residues, held and after the opposite full scale (settling bench) | | 0.174 | 0.859 | 0.178 | |
+| supply_power (power bench) | 1.2 mW | 1.049 | | | met |
+| powerdown_current (powerdown bench) | 5 uA | | | 2.48 | met |
 | wakeup (wakeup bench, input common mode 50 mV high) | 16 clocks | 7 | no value | 7 | missed at slow |
-| ringamp_stability (stability bench) | 0.1 mV | 0.037 | 0.039 | 0.058 | met |
-| cm_loop (cmfb bench) | 10 mV | 8.98 | 5.07 | 7.87 | met |
-| bias_startup (startup bench) | 200 ns | 117 | 178 | 62 | met |
-| pair_settling (pair_step bench, extracted pair alone) | 1 mV | 0.161 | 0.363 | 0.058 | met |
-| sndr (spectrum bench, model, worst of 5 samples) | 58 dB min | 56.9 | 50.2 (no value on sample 3) | 52.7 | missed |
-| sfdr, stretch (spectrum bench, model, worst of 5 samples) | 70 dB min | 63.7 | 57.9 | 58.9 | missed |
-| model_agreement (model bench, model against the schematic stage core) | 0.25 mV | 0.109 | 2.41 | 0.895 | met at typ, missed at slow and fast |
-| logic_bench (logic bench, failed checks, RTL and gates) | 0 | 0 | | | met |
-| logic_reset (logic bench, unknown outputs after reset in Icarus) | 0 | 0 | | | met |
+| ringamp_stability (stability bench) | 0.1 mV | 0.136 | 0.125 | 0.183 | missed at every corner |
+| cm_loop (cmfb bench) | 10 mV | 9.74 | 2.86 | 9.29 | met |
+| bias_startup (startup bench) | 200 ns | 83 | 106 | 55 | met |
+| sndr (spectrum bench, model, worst of 5 samples) | 58 dB min | 56.5 | 57.4 | 54.0 | missed at every corner |
+| sfdr, stretch (spectrum bench, model, worst of 5 samples) | 70 dB min | 62.2 | 67.8 | 58.1 | missed at every corner |
+| model_agreement (model bench, model against the extracted stage core) | 0.25 mV | 0.0735 | 0.277 | 0.207 | missed at slow |
+| logic_bench, logic_reset (logic bench: failed checks, unknown outputs after reset) | 0 | 0, 0 | | | met |
 | flow_violations (flow bench, routed sequencer) | 0 | 0 | | | met |
 | flow_setup_slack, flow_hold_slack (flow bench, slow and fast, 5 % derate) | 0 ns min | 8.88, 0.129 | | | met |
+| pair_settling (pair_step bench, drawn pair alone, extracted; signoff/ringamp_pair.toml) | 1 mV | 0.121 | 0.117 | 0.024 | met |
 
-With the input held over many conversions, the settling bench also reads residues of +/-0.8 V,
-the ends of the full scale: 0.152, 0.578 and 0.130 mV at typ, slow and fast, against the plan's
-aim of 0.2 mV for the ringamp. After a full-scale residue of the opposite sign, a full-scale
-residue does not settle within the amplify phase at any corner. The linearity bench prints the
-fit's gain and input-referred offset beside the nonlinearity: the residue gain is 1.9945, 1.9970 and 1.9915 at typ,
-slow and fast, so it is 0.28, 0.15 and 0.43 % short of 2 against the plan's 0.1 %.
+The same benches run at ss, 1.08 V, 85 C with the slow corner's worst-case passives
+(signoff/slow_hot.toml), where the bias current and the ringamps' slew are lowest:
 
-The ringamps are the revised ones (doc/plan_changes.md, "Ringamp and its bias"): every current
-comes from the bias generator's reference, stage 1 is a bias-enhanced inverter whose NMOS gate is
-coupled from the input and tied to the reference mirror in auto-zero, and stage 2 has the AP-CMOS
-devices between diode loads that the output stage mirrors. They settle without a limit cycle at
-every corner. The plan's targets for the ringamp beyond the rows are not met yet, and each stands
-in signoff/pending with its figure:
+| row | limit | ss, 1.08 V, 85 C | status |
+|---|---|---|---|
+| function: reconstruction error (stage bench) | 1.6 mV | 1.78 | missed |
+| residue_nonlinearity (linearity bench) | 0.8 mV | 0.524 | met |
+| settling after a 0.4 V step, from a residue of 0 and held (settling bench) | 1 mV | 0.221 | met |
+| full-scale residues, held and after the opposite full scale (settling bench) | | 0.212 | |
+
+With a changing input some rows fail on the drawn pair. The function rows fail at typ, at fast
+and at ss, 1.08 V, 85 C because the drawn pair's gain is short: the residue gain fitted to the
+linearity bench's levels is 1.9896, 1.9957 and 1.9863 at typ, slow and fast (1.9890 at ss hot),
+and the stage bench's levels less that slope stay within 0.13 to 0.19 mV at typ, fast and ss hot. The nonlinearity fails at slow (0.903 mV): its worst point is the
+bench's first conversion, taken while the output common mode still settles from the start, and
+residues right after large jumps of the opposite sign follow at 0.67 to 0.78 mV. In scratch runs
+of the settling deck the output common mode was still about 20 mV below its settled level when a
+full-scale jump was read at slow (ringamp note 39), which points at the CMFB. Seven of the eight slow mismatch samples
+miss for the same reason. The stability row fails on the drawn pair because both
+outputs drift together over the long amplification (about 9.6 uV/ns at fast in a scratch copy of
+the bench with waveforms), with no limit cycle: the differential ripple is under 0.002 mV. The
+cause is not traced yet.
+
+After a full-scale residue of the opposite sign, a full-scale residue now settles within the
+amplify phase. The settling bench reads, in mV against the ten times longer amplification:
+
+| case | typ | slow | fast | ss, 1.08 V, 85 C |
+|---|---|---|---|---|
+| +0.8 V after -0.8 V, -0.8 V after +0.8 V | 0.174, 0.077 | 0.859, 0.410 | 0.163, 0.051 | 0.210, 0.088 |
+| +0.8 V and -0.8 V with the input held | 0.141, 0.040 | 0.212, 0.061 | 0.178, 0.010 | 0.212, 0.157 |
+| +0.4 V and -0.4 V after a residue of 0 | 0.108, 0.026 | 0.428, 0.838 | 0.038, 0.003 | 0.025, 0.156 |
+
+The plan's aim of 0.2 mV for the ringamp is met at typ and nearly at ss hot, not at slow. Two changes brought this. The comparators' threshold
+network now uses 3 um cap_cmim units, so each comparator input is 36 to 39 fF instead of 170 to
+186 fF and the next stage's comparators no longer pull both outputs about 0.25 V toward VSS when
+they connect. The bias reference is doubled to about 10 uA at typ, which doubles the ringamps'
+slewing current. Supply power rises from 0.65 to 1.05 mW at typ.
+
+The plan's targets for the ringamp beyond the rows are not met yet, and each stands in
+signoff/pending with its figure:
 
 | plan target | typ | slow | fast | aim | bench |
 |---|---|---|---|---|---|
-| residue gain short of 2 | 0.28 % | 0.15 % | 0.43 % | 0.1 % | linearity (CI run) |
-| dependence on the previous conversion, input-referred | 0.099 mV | 2.23 mV | 0.92 mV | 0.10 mV | `make memory` |
-| coherent 9.6875 MHz sine, 64 conversions: SNDR, SFDR before the backend | 63.5, 65.2 dB | 62.2, 64.2 dB | 57.1, 58.2 dB | 65, 72 dB | `make sine` |
-| the same through an ideal 9-bit backend | 60.4, 66.4 dB | 59.4, 65.1 dB | 56.3, 58.2 dB | | `make sine` |
+| residue gain short of 2, drawn pair | 0.52 % | 0.22 % | 0.68 % | 0.1 % | linearity (CI run) |
+| dependence on the previous conversion, input-referred, before the comparator and bias change | 0.099 mV | 2.23 mV | 0.92 mV | 0.10 mV | `make memory`, schematic pair |
+| coherent 9.6875 MHz sine, 64 conversions: SNDR, SFDR before the backend, before the comparator and bias change | 63.5, 65.2 dB | 62.2, 64.2 dB | 57.1, 58.2 dB | 65, 72 dB | `make sine`, schematic pair |
 | noise frozen on the ringamp input, per side (.noise from 1 kHz, estimate) | 187 uV | | | about 80 uV | noise deck |
 
-The memory and sine figures come from the make targets on this circuit (schematic, design notes
-benches 16 and 17), the noise from the model's noise deck. Output devices and loads at 0.5 um
-brought the gain error to 0.20, 0.11 and 0.29 %, but the stage bench then found no operating point
-at slow, so that change was not kept (ringamp notes 31 to 37). A CMFB whose far plates are moved by
-the references in phi2 woke the stage at slow in 12 clocks, but the first conversions of the
-linearity bench at slow then came 2.4 to 7.2 mV off while the output common mode settled from its
-start, so it was reverted (CMFB notes 9 and 10, review R8).
+The memory and sine targets were not rerun on this revision. Output devices and loads at 0.5 um
+brought the gain error to 0.20, 0.11 and 0.29 % on the schematic pair, but the stage bench then
+found no operating point at slow, so that change was not kept (ringamp notes 31 to 37).
 
-The drawn pair used to put 24 mV of differential offset on the residue (layout note 7). Its
-floating nets now lie between shields on VSS with the same spans and crossings as their twins, so
-the worst difference in coupling between the two sides fell from 2.69 to 1.07 fF
-(scripts/pair_coupling.py on the extracted netlist), and with the extracted pair in the stage the
-linearity bench's input-referred offset is 0.09 mV at typ and 0.03 mV at slow, down from 12.2 and
-10.1 mV (layout notes 9 and 10, `signoff sim` runs). The stage benches stay on the schematic pair,
-because the redrawn pair carries 36 to 55 fF on its internal nodes, and with it the reconstruction
-error at fast is 2.31 mV against the function row's 1.6 mV (layout note 11, pending item
-stage_extracted_pair).
+The drawn pair's floating nets lie between shields on VSS with the same spans and crossings as
+their twins, so the worst difference in coupling between the two sides is 1.07 fF
+(scripts/pair_coupling.py on the extracted netlist), and the linearity bench's input-referred
+offset with the extracted pair is 0.055, -0.010 and 0.190 mV at typ, slow and fast. Its internal nodes carry 36 to
+55 fF of wiring against the schematic's 25 fF, which is where the gain goes (layout note 11).
 
 The model solves each side's flip-around charge balance with a residual fitted on twelve
-conversions of the stage core with its decisions forced from the bench, each input now inside the
-segment of its decision (stage model note 9), and draws what that fit leaves in the differential
-residue as a random term. With the revised ringamps that term is 0.22 mV rms at typ, 1.23 mV at slow and 0.64 mV at fast, and the model agrees with the transistor stage core within 0.109 mV at typ, 0.895 mV at fast and 2.41 mV at slow. The worst SNDR of five samples is 56.9 dB at typ, 52.7 dB at fast and 50.2 dB at slow (four samples there: the threshold search of slow sample 3 stops at 'timestep too small'): the ringamps' gain error adds in the D Vref/2 pattern with the capacitor mismatch, and at slow the fit's sides differ by about 1 % in Cs/Cf. The sequencer meets its rows: 12837 checks on the RTL and as
-many on the synthesised gates with no failure, no unknown output after reset, and the routed block
-with no violation and 8.88 ns of setup and 0.129 ns of hold slack at the slow and fast Liberty
-corners with a 5 % derate.
+conversions of the stage core with its decisions forced from the bench, and draws what that fit
+leaves in the differential residue as a random term. With the extracted pair it agrees with the
+transistor stage core within 0.074, 0.277 and 0.207 mV at typ, slow and fast, and the worst SNDR
+of five samples is 56.5, 57.4 and 54.0 dB: the drawn pair's gain error adds in the D Vref/2
+pattern with the capacitor mismatch. The sequencer meets its rows: 12837 checks on the RTL and as
+many on the synthesised gates with no failure, no unknown output after reset, and the routed
+block with no violation and 8.88 ns of setup and 0.129 ns of hold slack at the slow and fast
+Liberty corners with a 5 % derate.
 
-Block figures, schematic unless marked, from `signoff sim` on this revision (the make targets run
-the same benches):
+Block figures, schematic unless marked, from `signoff sim` (the make targets run the same
+benches). Rows marked "5 uA" were run before the bias reference was doubled and are not rerun:
 
 | figure | typ | slow | fast | bench |
 |---|---|---|---|---|
-| comparator decision after STROBE, +/-1 mV overdrive (DR-4) | 1.24 ns | 2.25 ns | 0.88 ns | comparator |
-| margin from the slowest decision to PHI2D | 0.54 ns | 0.40 ns | 0.46 ns | comparator |
-| comparator thresholds | +200.7 / -197.6 mV | +200.5 / -192.3 mV | +201.1 / -197.8 mV | comparator |
-| comparator input load | 183 fF | 186 fF | 170 fF | comparator |
-| comparator kick on a 400 fF node through 50 ohm, at PHI1 | 7.8 mV | 4.0 mV | 12.8 mV | comparator |
+| comparator decision after STROBE, +/-1 mV overdrive (DR-4) | 1.16 ns | 2.22 ns | 0.82 ns | comparator |
+| margin from the slowest decision to PHI2D | 0.61 ns | 0.45 ns | 0.52 ns | comparator |
+| comparator thresholds | +203.0 / -193.1 mV | +201.5 / -194.0 mV | +206.0 / -193.8 mV | comparator |
+| comparator input load | 38.7 fF | 38.4 fF | 36.4 fF | comparator |
+| comparator kick on a 400 fF node through 50 ohm, at PHI1 | 1.7 mV | 1.0 mV | 2.6 mV | comparator |
+| drawn pair alone, 0.4 V steps (pair_settling, extracted) | 0.121 mV | 0.117 mV | 0.024 mV | pair_step, `signoff run signoff/ringamp_pair.toml` |
+| ringamp pair layout: area, wiring (extracted) | 9216 um2, 931 fF | | | signoff run signoff/ringamp_pair.toml, floating nets shielded (layout note 10) |
+| ringamp output-stage quiescent current over 9 output levels, against its target I_ref/2 (5 uA) | 2.04 to 2.66 uA (2.59) | 0.66 to 1.08 uA (1.56, R6-1) | 3.97 to 4.73 uA (3.78) | ringamp_quiescent |
 | held residue against the outputs just before PHI2E (R4-4), first-cut ringamps | 0.091 mV | 6.89 mV (limit cycle) | 0.035 mV | readout |
-| next stage's common-mode kick on the outputs at PHI2E, first-cut ringamps | 34.9 mV | 69.9 mV | 40.1 mV | readout |
-| ringamp output-stage quiescent current over 9 output levels, against its target I_ref/2 | 2.04 to 2.66 uA (2.59) | 0.66 to 1.08 uA (1.56, R6-1) | 3.97 to 4.73 uA (3.78) | ringamp_quiescent |
-| ringamp loop gain and closed-loop transfer | not run on the revised ringamp | | no crossover found in one run (the bench fails) | ringamp_loop, ringamp_transfer |
-| ringamp pair alone, 0.4 V steps, schematic with estimated wiring | 0.009 mV | 0.050 mV | 0.010 mV | pair_step |
 | sampling switch Ron, both devices | 15.6 ohm | 21.3 ohm | 14.1 ohm | bootstrap |
 | largest voltage across a boost-circuit device | 1.31 V | 1.20 V | 1.42 V | bootstrap |
-| ringamp pair layout: area, wiring (extracted) | 9216 um2, 931 fF | | | signoff run signoff/ringamp_pair.toml, floating nets shielded (layout note 10) |
-| model: fitted Cs/Cf, P and N sides (Cs = Cf drawn) | 1.0028, 0.9968 | 1.0101, 0.9916 | 1.0017, 0.9967 | model bench, fit deck |
-| model: scatter left in the differential residue, rms | 0.22 mV | 1.23 mV | 0.64 mV | model bench, fit deck |
-| model: noise frozen on C_OS, rms, from .noise (estimate) | 187 uV | 153 uV | 204 uV | spectrum bench sample 1, noise deck |
-| model: Cs + Cf per side, kT/C sampled on it | 805 fF | 885 fF | 725 fF | spectrum bench sample 1, capacitor deck |
-| model: comparator thresholds, delay from PHI1E to PHI1 | +201 / -197 mV, 0.46 ns | +201 / -187 mV, 0.73 ns | +201 / -199 mV, 0.33 ns | model bench, threshold deck |
-| time of one whole-stage clock (DR-11), first-cut ringamps | 12.2 s (305 s for 25 clocks) | 13.4 s | 12.0 s | stage bench in the previous clean-clone run, one ngspice thread, wall clock (`make cputime` runs it alone) |
 
-The first cut's output stage idled at 7 to 17 nA and its loop gain was non-inverting at low
-frequency at typ and slow (the folded transfer of its DZD loop). The revised output stage idles
-within a factor of 1.3 of its target at typ and 1.4 at fast, and at 0.42 to 0.69 of it at slow,
-where the VBP stack runs out of headroom (R6-1). The loop-gain and transfer benches were not rerun
-on the revised ringamp.
+The output stage idles within a factor of 1.3 of its target at typ and 1.4 at fast, and at 0.42
+to 0.69 of it at slow, where the VBP stack runs out of headroom (R6-1), all with the bias
+reference of 5 uA. The loop-gain and transfer benches were not rerun on the revised ringamp.
 
 At the crossed corners (sf and fs at 1.08 V, -40 C and 1.32 V, 85 C; ss hot and ff cold at both
-supply ends, with res and cap against the transistors) the comparator meets its budget everywhere
-(decision 0.82 to 2.02 ns with 0.39 to 0.68 ns to spare, thresholds within 7.8 mV of +/-200 mV),
-the clock gaps hold after three delay cells were lengthened and one added, and the bootstrap circuits put 0.07 to
-0.10 V more than VDD across one device (the VCM switch up to 0.11 V), the item already open at the
-main corners. These blocks did not change in this revision. The revised ringamp pair alone
-(pair_step, schematic with the estimated wiring, 0.4 V steps) gives 0.002 to 0.033 mV at the eight
-crossed corners, where the first cut gave 20 to 41 mV at 1.08 V and lost its operating point at ss
-hot, and the revised bias generator starts within 98 to 132 ns everywhere. `make
-crossed` runs these benches at the eight crossed corners.
+supply ends, with res and cap against the transistors) the previous comparator met its budget
+everywhere (decision 0.82 to 2.02 ns with 0.39 to 0.68 ns to spare, thresholds within 7.8 mV of
++/-200 mV), the clock gaps hold, and the bootstrap circuits put 0.07 to 0.10 V more than VDD
+across one device (the VCM switch up to 0.11 V), the item already open at the main corners. The
+pair alone (pair_step, schematic with the estimated wiring, 0.4 V steps) gave 0.002 to 0.033 mV
+at the eight crossed corners and the bias generator started within 98 to 132 ns, both with the
+bias reference of 5 uA. `make crossed` runs these benches at the eight crossed corners; it was not
+rerun after the comparator and bias change. Of the whole stage only ss, 1.08 V, 85 C is run
+beyond the specification's three corners.
 
-The planted faults are caught in the clean-clone CI run: the bias start-up fault by the start-up
-row (2000 ns and 273 ns against 200 ns), the layout fault, in which the gates of each
-common-centroid group follow A B A B while the halves sit A B B A, by LVS, the sequencer fault,
-whose release synchroniser is cleared only on a clock edge, by the logic bench, and the
-feedback-capacitor fault (Cf drawn 16.5 um square against 16.33 um for Cs) by function_typ
-(5.87 mV). The same capacitor fault must also fail the sndr row, which it moves in the
-model. That [[fault]] entry waits in signoff/pending until the sndr row passes without it, because
-signoff judges a catch only against a row that passes, and its fifteen spectrum runs would add
-about half an hour to CI.
+The planted faults: the bias start-up fault is caught by the start-up row (2000 ns at typ and slow and 225 ns at fast against
+200 ns), the layout fault, in which the gates of each common-centroid group follow A B A B while
+the halves sit A B B A, by LVS, and the sequencer fault, whose release synchroniser is cleared
+only on a clock edge, by the logic bench. The feedback-capacitor fault (Cf drawn 16.5 um square
+against 16.33 um for Cs) is judged on function_typ, which misses its limit on the drawn pair
+without the fault, so signoff cannot judge that catch, and it stands in signoff/pending. The same
+capacitor fault must also fail the sndr row, which it moves in the model; that [[fault]] entry
+waits until the sndr row passes without it (pending item fault_model).
 
-Run times of the row benches in the clean-clone CI run of this revision, one ngspice thread each
-(a command bench runs its decks one after another), from their run folders. For its first 40
-minutes that run shared the 8 cores with other simulations (load up to 16), so the linearity,
-stage, wake-up and settling runs took up to twice their usual time; the benches that ran after
-that (spectrum, model, cmfb, stability) show the machine's normal speed.
+Run times in the clean-clone CI run of a3af725, one ngspice thread each (a command bench runs its
+decks one after another), from their run folders. The three configurations ran at once, so the 8
+cores carried 8 to 14 runs for most of the run and each figure includes that sharing.
 
 | bench | runs in CI | seconds a run |
 |---|---|---|
-| linearity | 3 corners and 8 samples at slow | 559 to 1050 (shared machine) |
-| stage | 3, and 1 for the capacitor fault | 823 to 845 (shared machine) |
-| wakeup | 3 | 625 to 686 (shared machine) |
-| model (fit deck, thresholds, 16-level stage core) | 3 | 581 to 652 |
-| power | 1 | 491 (shared machine) |
-| cmfb | 3 | 313 to 328 |
-| settling (0.4 V and 0.8 V residues) | 3 | 294 to 312 (shared machine) |
-| spectrum (capacitors, fit deck, thresholds, Ron, noise, model) | 3 corners x 5 samples | 271 to 343 |
-| stability | 3 | 161 to 181 |
-| flow (stock OpenROAD flow on 2 cores, then STA at slow and fast) | 1 | 100 |
-| powerdown | 1 | 82 |
-| startup | 3, and 3 for the bias fault | 24 to 26 |
+| linearity | 3 corners and 8 samples at slow, and 1 at ss hot | 1186 to 1693 |
+| stage | 3, 1 at ss hot and 1 for the capacitor fault | 1327 to 1364 |
+| settling | 3, and 1 at ss hot | 945 to 1430 |
+| model (fit deck, thresholds, 16-level stage core) | 3 | 833 to 862 |
+| wakeup | 3 | 772 to 793 |
+| power | 1 | 656 |
+| pair_step, extracted | 3 | 417 to 495 |
+| cmfb | 3 | 417 to 445 |
+| spectrum (capacitors, fit deck, thresholds, Ron, noise, model) | 3 corners x 5 samples | 374 to 423 |
+| stability | 3 | 218 to 234 |
+| flow (stock OpenROAD flow on 2 cores, then STA at slow and fast) | 1 | 121 |
+| powerdown | 1 | 112 |
+| startup | 3, and 3 for the bias fault | 67 |
 | logic | 1, and 1 for the sequencer fault | under 2 |
-| pair_step, extracted | 3 | 473 to 486 (shared machine) |
 
-`bash .ci/run` took 69 minutes: the stage's rows 3170 s and its three faults 393 s, the pair's
-configuration with DRC, LVS, extraction, its row and its fault about 10 minutes. The runs add up
-to about 430 minutes of one thread on the shared machine. On a quiet machine the previous
-revision's runs added up to about 284, and this revision saves about 25 of those: the threshold
-search runs with a 1 ns largest step, the sampling deck with 100 ps, the power-down bench with
-10 ns through its sleep, and the stage's configuration uses KLU, which runs the decks with the
-sequencer about 11 % faster (benches notes 20 to 22). That leaves about 260 thread-minutes, over the
-180 that one CI run may take, and a CI machine with 2 cores would need about 130 minutes against
-its 120-minute stop (pending item ci_time). Most of the time is in the eleven linearity runs, the
-fifteen spectrum runs (four fifths of each in the model's whole-stage fit deck), the wake-up runs
-and the model runs. The whole-stage decks need their 1 ns step and their warm-up clocks (benches
-notes 21 and 23), so what is left to cut is the number of whole-stage clocks in CI, above all a
-model whose parameters come from cheaper block decks (stage model note 10).
+`bash .ci/run` took 99 minutes. The runs add up to about 730 minutes of one thread, four times the
+180 that one CI run may take (pending item ci_time), and the run comes within about 20 minutes of
+CI's 120-minute limit. Most of it is the eleven linearity runs, the stage and settling runs and
+the fifteen spectrum runs, all of which now carry the driven next stage or the extracted pair.
+The model bench is listed ahead of the shorter benches in signoff/stage.toml, so that its long
+runs no longer start last.
 
 ## Tools
 

@@ -19,38 +19,47 @@ not met either. Those rows are listed as open below, with their figures.
 
 ## Results
 
-Figures come from the clean-clone CI run of this revision (`signoff run` on signoff/stage.toml
-and signoff/ringamp_pair.toml). "Schematic" is a transistor simulation with
-estimated wire loads, "extracted" one of the drawn pair with its extracted capacitance, and
+Figures come from the clean-clone CI run of this revision's circuits and benches (`signoff run`
+on signoff/stage.toml, signoff/slow_hot.toml and signoff/ringamp_pair.toml). "Extracted pair" is
+a transistor simulation of the stage with the drawn ringamp pair extracted and the other blocks
+as schematics with estimated wire loads, "schematic" one with every block as a schematic, and
 "model" the numpy stage model with parameters from block simulations at the same corner.
 
 | row | limit | typ | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| function_typ: reconstruction error | 1.6 mV | 0.963 | | | schematic | met |
-| function: the same at every corner | 1.6 mV | 0.963 | 0.344 | 1.586 | schematic | met |
-| residue_nonlinearity | 0.8 mV | 0.218 | 0.327 | 0.120 | schematic (the specification holds it on extracted ringamps) | met on the schematic |
-| residue_nonlinearity_mismatch, 8 samples | 0.8 mV | | 0.17 to 0.51 on seven, 0.856 on one | | schematic | open |
-| settling after a 0.4 V step | 1 mV | 0.034 | 0.035 | 0.049 | schematic | met |
-| supply_power | 1.2 mW | 0.65 | | | schematic | met |
-| powerdown_current, clock stopped | 5 uA | | | 2.44 | schematic | met |
-| wakeup | 16 clocks | 7 | no value | 7 | schematic | open |
-| sndr, worst of 5 samples | 58 dB min | 56.9 | 50.2 (four samples) | 52.7 | model | open |
-| sfdr, worst of 5 samples (stretch) | 70 dB min | 63.7 | 57.9 (four samples) | 58.9 | model | open |
-| ringamp_stability | 0.1 mV | 0.037 | 0.039 | 0.058 | schematic | met |
-| cm_loop | 10 mV | 8.98 | 5.07 | 7.87 | schematic | met |
-| bias_startup | 200 ns | 117 | 178 | 62 | schematic | met |
-| model_agreement at 16 levels | 0.25 mV | 0.109 | 2.41 | 0.895 | model and schematic | open at slow and fast |
-| logic_bench, failed checks | 0 | 0 | | | RTL and gate netlist | met |
-| logic_reset, unknown outputs | 0 | 0 | | | RTL and gate netlist | met |
-| flow_violations | 0 | 0 | | | routed sequencer | met |
-| flow setup and hold slack, 5 % derate | 0 ns min | 8.88 / 0.129 | | | routed sequencer, slow and fast Liberty | met |
-| pair_settling, the drawn pair alone | 1 mV | 0.161 | 0.363 | 0.058 | extracted | met |
+| function_typ: reconstruction error | 1.6 mV | 1.88 |  |  | extracted pair | missed at typ |
+| function: the same at every corner | 1.6 mV | 1.88 | 1.38 | 2.69 | extracted pair | missed at typ and fast |
+| residue_nonlinearity | 0.8 mV | 0.178 | 0.903 | 0.184 | extracted pair | missed at slow |
+| residue_nonlinearity_mismatch, 8 samples at slow | 0.8 mV |  | 0.782, 1.10, 1.37, 0.832, 0.858, 1.64, 1.26, 1.73 |  | extracted pair | missed on 7 of 8 |
+| settling after a 0.4 V step, from a residue of 0 and held | 1 mV | 0.109 | 0.838 | 0.043 | extracted pair | met |
+| full-scale residues, held and after the opposite full scale |  | 0.174 | 0.859 | 0.178 | extracted pair |  |
+| supply_power | 1.2 mW | 1.049 |  |  | extracted pair | met |
+| powerdown_current | 5 uA |  |  | 2.48 | extracted pair | met |
+| wakeup (input common mode 50 mV high) | 16 clocks | 7 | no value | 7 | extracted pair | missed at slow |
+| ringamp_stability | 0.1 mV | 0.136 | 0.125 | 0.183 | extracted pair | missed at every corner |
+| cm_loop | 10 mV | 9.74 | 2.86 | 9.29 | extracted pair | met |
+| bias_startup | 200 ns | 83 | 106 | 55 | schematic | met |
+| sndr (model, worst of 5 samples) | 58 dB min | 56.5 | 57.4 | 54.0 | model | missed at every corner |
+| sfdr, stretch (model, worst of 5 samples) | 70 dB min | 62.2 | 67.8 | 58.1 | model | missed at every corner |
+| model_agreement (model against the extracted stage core) | 0.25 mV | 0.0735 | 0.277 | 0.207 | model and extracted pair | missed at slow |
+| logic_bench, logic_reset (failed checks, unknown outputs after reset) | 0 | 0, 0 |  |  | RTL and gate netlist | met |
+| flow_violations (routed sequencer) | 0 | 0 |  |  | routed sequencer | met |
+| flow_setup_slack, flow_hold_slack (slow and fast, 5 % derate) | 0 ns min | 8.88, 0.129 |  |  | routed sequencer | met |
+| pair_settling (drawn pair alone, extracted; signoff/ringamp_pair.toml) | 1 mV | 0.121 | 0.117 | 0.024 | extracted, pair alone | met |
 
-With the input held over many conversions, the settling bench also reads residues of +/-0.8 V:
-0.15, 0.58 and 0.13 mV at typ, slow and fast (schematic). After a full-scale residue of the
-opposite sign, a full-scale residue does not settle within the amplify phase at any corner. At slow the wake-up bench, whose input common mode is 50 mV high, finds its late
-residues 1 % small, because the common-mode loop's amplifier slews its correction for the whole
-amplify phase.
+A full-scale residue settles within the amplify phase after a full-scale residue of the opposite
+sign: +0.8 V after -0.8 V and the reverse end 0.174 and 0.077 mV (typ), 0.859 and 0.410 mV (slow)
+and 0.163 and 0.051 mV (fast) from the value that a ten times longer amplification reaches
+(settling bench, extracted pair). The function rows miss on the drawn pair's gain, which the
+linearity bench fits at 1.9896, 1.9957 and 1.9863 (typ, slow, fast), and the nonlinearity at slow
+misses after large jumps of the input, while the output common mode settles. At slow the wake-up
+bench, whose input common mode is 50 mV high, finds its late residues 1 % small, because the
+common-mode loop's amplifier slews its correction for the whole amplify phase.
+
+At ss, 1.08 V, 85 C with worst-case passives (signoff/slow_hot.toml), where the bias current and
+the slew are lowest, the stage bench gives 1.78 mV (missed, the same gain error), the linearity
+bench 0.524 mV and the settling bench 0.221 mV, with full-scale jumps ending 0.210 and 0.088 mV
+short.
 
 The corners are tt, 1.2 V, 27 C (typ), ss, 1.08 V, -40 C with worst-case passives (slow) and
 ff, 1.32 V, 85 C with best-case passives (fast). VCM is VDD/2 and VREFP - VREFN is 0.8 V.
@@ -124,8 +133,8 @@ there.
 
 | condition | figure | bench |
 |---|---|---|
-| running at typ, 1.2 V, 27 C, 16 conversions of a near full-scale sine | 0.649 mW | power |
-| asleep at fast, 1.32 V, 85 C, clock stopped, sequencer included | 2.44 uA | powerdown |
+| running at typ, 1.2 V, 27 C, 16 conversions of a near full-scale sine | 1.049 mW | power |
+| asleep at fast, 1.32 V, 85 C, clock stopped, sequencer included | 2.48 uA | powerdown |
 
 The benches run with the simulator's 10 Gohm shunt (rshunt = 1e10, 100 pS from every node to
 ground), which the floating gate nodes of the comparators' threshold networks and of the ringamps
