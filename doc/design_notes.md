@@ -656,6 +656,11 @@ G2N.
     next_ringamp_pair and next_ringamp), and `make signoff` starts the configurations at once.
     In that first run the linearity bench gave 0.174, 0.902 and 0.172 mV at typ, slow and fast,
     0.782 and 1.09 mV on slow samples 1 and 2, and the stage bench 1.88, 1.37 and 2.67 mV.
+    The next clean-clone run took 99 minutes with the configurations at once (about 730 minutes
+    of one thread), and its figures moved by under 0.02 mV from the first run's (linearity at
+    slow 0.903 mV, stage bench 1.88, 1.38 and 2.69 mV). Its tail was the model bench, listed after
+    the shorter benches, and then the capacitor fault's stage run alone (930 s); the model bench
+    is now listed right after the settling bench.
 
 ## Layout of the ringamp pair
 
