@@ -188,26 +188,27 @@ Run times in the clean-clone CI run of a3af725, one ngspice thread each (a comma
 decks one after another), from their run folders. The three configurations ran at once, so the 8
 cores carried 8 to 14 runs for most of the run and each figure includes that sharing.
 
-| bench | runs in CI | seconds a run |
-|---|---|---|
-| linearity | 3 corners and 8 samples at slow, and 1 at ss hot | 1186 to 1693 |
-| stage | 3, 1 at ss hot and 1 for the capacitor fault | 1327 to 1364 |
-| settling | 3, and 1 at ss hot | 945 to 1430 |
-| model (fit deck, thresholds, 16-level stage core) | 3 | 833 to 862 |
-| wakeup | 3 | 772 to 793 |
-| power | 1 | 656 |
-| pair_step, extracted | 3 | 417 to 495 |
-| cmfb | 3 | 417 to 445 |
-| spectrum (capacitors, fit deck, thresholds, Ron, noise, model) | 3 corners x 5 samples | 374 to 423 |
-| stability | 3 | 218 to 234 |
-| flow (stock OpenROAD flow on 2 cores, then STA at slow and fast) | 1 | 121 |
-| powerdown | 1 | 112 |
-| startup | 3, and 3 for the bias fault | 67 |
-| logic | 1, and 1 for the sequencer fault | under 2 |
+| bench | runs in CI | seconds a run | thread-minutes |
+|---|---|---|---|
+| linearity | 3 corners and 8 samples at slow, and 1 at ss hot | 1186 to 1693 | 286 |
+| stage | 3, 1 at ss hot and 1 for the capacitor fault | 1327 to 1364 | 104 |
+| settling | 3, and 1 at ss hot | 945 to 1430 | 72 |
+| model (fit deck, thresholds, 16-level stage core) | 3 | 833 to 862 | 42 |
+| wakeup | 3 | 772 to 793 | 39 |
+| power | 1 | 656 | 11 |
+| pair_step, extracted | 3 | 417 to 495 | 23 |
+| cmfb | 3 | 417 to 445 | 21 |
+| spectrum (capacitors, fit deck, thresholds, Ron, noise, model) | 3 corners x 5 samples | 374 to 423 | 100 |
+| stability | 3 | 218 to 234 | 11 |
+| flow (stock OpenROAD flow on 2 cores, then STA at slow and fast) | 1 | 121 | 2 |
+| powerdown | 1 | 112 | 2 |
+| startup | 3, and 3 for the bias fault | 67 | 6 |
+| logic | 1, and 1 for the sequencer fault | under 2 | under 1 |
 
-`bash .ci/run` took 99 minutes. The runs add up to about 730 minutes of one thread, four times the
-180 that one CI run may take (pending item ci_time), and the run comes within about 20 minutes of
-CI's 120-minute limit. Most of it is the eleven linearity runs, the stage and settling runs and
+`bash .ci/run` took 99 minutes. The runs add up to about 730 minutes of one thread (the column above, with DRC, LVS and extraction
+for the rest), four times the 180 that one CI run may take (pending item ci_time). On 8 cores the
+run comes within about 20 minutes of CI's 120-minute limit; on 2 cores it would need about 6 hours
+and would not finish. Most of it is the eleven linearity runs, the stage and settling runs and
 the fifteen spectrum runs, all of which now carry the driven next stage or the extracted pair.
 The model bench is listed ahead of the shorter benches in signoff/stage.toml, so that its long
 runs no longer start last.
