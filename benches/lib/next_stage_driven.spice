@@ -7,11 +7,13 @@
 Xclk_inv CLKN CLK VDD VSS sg13g2_inv_2
 
 * Asleep at the operating point, where its ringamps' coupled gates have a DC path, and running
-* from 20 ns, so its first phi1 starts at its first clock rise, 25 ns.
+* from 20 ns, so its first phi1 starts at its first clock rise, 25 ns. Its CMFB integrator is
+* held at VCM until then.
 Vrun RUN_SOURCE VSS pwl(0 0 20n 0 20.1n {vdd})
 Xrun_buf AMP_EN RUN_SOURCE VDD VSS sg13g2_buf_1
 Xbias BIAS_EN VDD VSS sg13g2_tiehi
-Xpreset CM_PRESET VDD VSS sg13g2_tielo
+Vpreset PRESET_SOURCE VSS pwl(0 {vdd} 20n {vdd} 20.1n 0)
+Xpreset CM_PRESET PRESET_SOURCE VDD VSS sg13g2_buf_1
 Xreset RST_N VDD VSS sg13g2_tiehi
 
 Xcore INP INN VREFP VREFN VCM CLKN BIAS_EN AMP_EN CM_PRESET RST_N OUTP OUTN DH DL VDD VSS

@@ -57,19 +57,19 @@ stage's and the ss-hot one: every failure is listed in signoff/pending with its 
 |---|---|---|---|---|---|
 | function_typ: reconstruction error (stage bench) | 1.6 mV | 1.88 | | | missed at typ |
 | function: the same at every corner | 1.6 mV | 1.88 | 1.38 | 2.69 | missed at typ and fast |
-| residue_nonlinearity (linearity bench) | 0.8 mV | 0.178 | 0.903 | 0.184 | missed at slow |
-| residue_nonlinearity_mismatch, 8 samples at slow | 0.8 mV | | 0.782, 1.10, 1.37, 0.832, 0.858, 1.64, 1.26, 1.73 | | missed on 7 of 8 |
-| settling after a 0.4 V step, from a residue of 0 and held (settling bench) | 1 mV | 0.109 | 0.838 | 0.043 | met |
-| full-scale residues, held and after the opposite full scale (settling bench) | | 0.174 | 0.859 | 0.178 | |
+| residue_nonlinearity (linearity bench) | 0.8 mV | 0.168 | 0.768 | 0.185 | met |
+| residue_nonlinearity_mismatch, 8 samples at slow | 0.8 mV | | 0.832, 1.13, 1.09, 0.855, 0.870, 1.20, 1.26, 1.42 | | missed on every sample |
+| settling after a 0.4 V step, from a residue of 0 and held (settling bench) | 1 mV | 0.112 | 0.838 | 0.044 | met |
+| full-scale residues, held and after the opposite full scale (settling bench) | | 0.174 | 0.860 | 0.179 | |
 | supply_power (power bench) | 1.2 mW | 1.049 | | | met |
 | powerdown_current (powerdown bench) | 5 uA | | | 2.48 | met |
 | wakeup (wakeup bench, input common mode 50 mV high) | 16 clocks | 7 | no value | 7 | missed at slow |
-| ringamp_stability (stability bench) | 0.1 mV | 0.136 | 0.125 | 0.183 | missed at every corner |
-| cm_loop (cmfb bench) | 10 mV | 9.74 | 2.86 | 9.29 | met |
+| ringamp_stability (stability bench) | 0.1 mV | 0.136 | 0.124 | 0.183 | missed at every corner |
+| cm_loop (cmfb bench) | 10 mV | 9.76 | 3.17 | 9.30 | met |
 | bias_startup (startup bench) | 200 ns | 83 | 106 | 55 | met |
 | sndr (spectrum bench, model, worst of 5 samples) | 58 dB min | 56.5 | 57.4 | 54.0 | missed at every corner |
 | sfdr, stretch (spectrum bench, model, worst of 5 samples) | 70 dB min | 62.2 | 67.8 | 58.1 | missed at every corner |
-| model_agreement (model bench, model against the extracted stage core) | 0.25 mV | 0.0735 | 0.277 | 0.207 | missed at slow |
+| model_agreement (model bench, model against the extracted stage core) | 0.25 mV | 0.080 | 0.529 | 0.216 | missed at slow |
 | logic_bench, logic_reset (logic bench: failed checks, unknown outputs after reset) | 0 | 0, 0 | | | met |
 | flow_violations (flow bench, routed sequencer) | 0 | 0 | | | met |
 | flow_setup_slack, flow_hold_slack (flow bench, slow and fast, 5 % derate) | 0 ns min | 8.88, 0.129 | | | met |
@@ -81,31 +81,32 @@ The same benches run at ss, 1.08 V, 85 C with the slow corner's worst-case passi
 | row | limit | ss, 1.08 V, 85 C | status |
 |---|---|---|---|
 | function: reconstruction error (stage bench) | 1.6 mV | 1.78 | missed |
-| residue_nonlinearity (linearity bench) | 0.8 mV | 0.524 | met |
-| settling after a 0.4 V step, from a residue of 0 and held (settling bench) | 1 mV | 0.221 | met |
-| full-scale residues, held and after the opposite full scale (settling bench) | | 0.212 | |
+| residue_nonlinearity (linearity bench) | 0.8 mV | 0.259 | met |
+| settling after a 0.4 V step, from a residue of 0 and held (settling bench) | 1 mV | 0.249 | met |
+| full-scale residues, held and after the opposite full scale (settling bench) | | 0.213 | |
 
 With a changing input some rows fail on the drawn pair. The function rows fail at typ, at fast
 and at ss, 1.08 V, 85 C because the drawn pair's gain is short: the residue gain fitted to the
-linearity bench's levels is 1.9896, 1.9957 and 1.9863 at typ, slow and fast (1.9890 at ss hot),
-and the stage bench's levels less that slope stay within 0.13 to 0.19 mV at typ, fast and ss hot. The nonlinearity fails at slow (0.903 mV): its worst point is the
-bench's first conversion, taken while the output common mode still settles from the start, and
-residues right after large jumps of the opposite sign follow at 0.67 to 0.78 mV. In scratch runs
-of the settling deck the output common mode was still about 20 mV below its settled level when a
-full-scale jump was read at slow (ringamp note 39), which points at the CMFB. Seven of the eight slow mismatch samples
-miss for the same reason. The stability row fails on the drawn pair because both
-outputs drift together over the long amplification (about 9.6 uV/ns at fast in a scratch copy of
-the bench with waveforms), with no limit cycle: the differential ripple is under 0.002 mV. The
-cause is not traced yet.
+linearity bench's levels is 1.9896, 1.9962 and 1.9863 at typ, slow and fast, and the stage
+bench's levels less that slope stay within 0.13 to 0.19 mV at typ, fast and ss hot. The
+nonlinearity is met at every corner, at slow by 0.03 mV. The eight slow mismatch samples miss at
+0.83 to 1.42 mV: at slow the D = +1 segment sits 0.4 to 0.8 mV above and the D = -1 segment 0.1 to
+0.4 mV below the D = 0 one, so the DAC's step and the sampled input's gain differ there, and 0.56
+to 1.18 mV remain on the samples after those offsets, worst right after large jumps (benches note
+28); neither cause is traced. The stability row fails on the drawn pair because both outputs
+drift together over the long amplification, about 9.6 uV/ns at fast, with no limit cycle: the
+differential ripple is under 0.002 mV. The ringamp sits in its dead zone with the output stage
+off while a net current of roughly 10 nA charges its output (ringamp note 40); the device that
+carries it in the extracted pair and not in the schematic is not found yet.
 
 After a full-scale residue of the opposite sign, a full-scale residue now settles within the
 amplify phase. The settling bench reads, in mV against the ten times longer amplification:
 
 | case | typ | slow | fast | ss, 1.08 V, 85 C |
 |---|---|---|---|---|
-| +0.8 V after -0.8 V, -0.8 V after +0.8 V | 0.174, 0.077 | 0.859, 0.410 | 0.163, 0.051 | 0.210, 0.088 |
-| +0.8 V and -0.8 V with the input held | 0.141, 0.040 | 0.212, 0.061 | 0.178, 0.010 | 0.212, 0.157 |
-| +0.4 V and -0.4 V after a residue of 0 | 0.108, 0.026 | 0.428, 0.838 | 0.038, 0.003 | 0.025, 0.156 |
+| +0.8 V after -0.8 V, -0.8 V after +0.8 V | 0.174, 0.077 | 0.860, 0.410 | 0.163, 0.051 | 0.213, 0.096 |
+| +0.8 V and -0.8 V with the input held | 0.141, 0.040 | 0.212, 0.061 | 0.179, 0.010 | 0.212, 0.159 |
+| +0.4 V and -0.4 V after a residue of 0 | 0.112, 0.026 | 0.551, 0.838 | 0.039, 0.003 | 0.215, 0.145 |
 
 The plan's aim of 0.2 mV for the ringamp is met at typ and nearly at ss hot, not at slow. Two changes brought this. The comparators' threshold
 network now uses 3 um cap_cmim units, so each comparator input is 36 to 39 fF instead of 170 to
@@ -118,7 +119,7 @@ signoff/pending with its figure:
 
 | plan target | typ | slow | fast | aim | bench |
 |---|---|---|---|---|---|
-| residue gain short of 2, drawn pair | 0.52 % | 0.22 % | 0.68 % | 0.1 % | linearity (CI run) |
+| residue gain short of 2, drawn pair | 0.52 % | 0.19 % | 0.68 % | 0.1 % | linearity (CI run) |
 | dependence on the previous conversion, input-referred, before the comparator and bias change | 0.099 mV | 2.23 mV | 0.92 mV | 0.10 mV | `make memory`, schematic pair |
 | coherent 9.6875 MHz sine, 64 conversions: SNDR, SFDR before the backend, before the comparator and bias change | 63.5, 65.2 dB | 62.2, 64.2 dB | 57.1, 58.2 dB | 65, 72 dB | `make sine`, schematic pair |
 | noise frozen on the ringamp input, per side (.noise from 1 kHz, estimate) | 187 uV | | | about 80 uV | noise deck |

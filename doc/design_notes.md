@@ -340,6 +340,18 @@ G2N.
     when the residue is read, which points at the CMFB. These changes redraw the pair and were not
     taken, because the comparator change and the doubled I_ref alone settle the jumps at ss hot
     (0.75 and 0.24 mV on this deck).
+40. The stability row's drift, traced on a scratch copy of the bench with waveforms (fast,
+    extracted pair): from 700 to 849 ns both outputs rise by 1.42 mV, SUM_P by 0.50 mV and
+    AMP_IN_P by 0.23 mV, the ratios of the capacitive dividers from the output through Cf and
+    C_OS. The output moves and the ringamp does not resist it: both sides sit in the dead zone
+    with the output stage off, and a net current of roughly 10 nA (about 1 pF at 9.5 uV/ns)
+    charges the output node. Two
+    causes were ruled out. The drawn pair splits every device into half-width fingers (0.25 um
+    for the auto-zero and gate-charging switches on IN, GN and G2N); the schematic with those
+    switches split the same way gives 0.0598 mV at fast, as without (runs stab_split,
+    stab_sch). Solver error: reltol 1e-4 gives 0.18285 mV, as with the default (run stab_xa);
+    the trapezoidal method gives 0.456 mV (stab_xb). Which device carries the current in the
+    extracted pair and not in the schematic is still open.
 
 ## Comparator, clock generator and DAC logic
 
@@ -486,6 +498,12 @@ G2N.
    the first residue of -0.68 V lands near VSS. The linearity bench had not been run on this
    version before the clean-clone run. A version that starts at its level of no correction, with
    an OTA that reaches the whole correction range (review R8-2), is the next step.
+
+11. On the full-scale jumps at slow (scratch settling deck, extracted pair, runs fsx_* of
+   build/scratch/, still with the railed start of benches note 28), +0.8 V after -0.8 V ended
+   1.86 mV short of its long value. A 1 pF cap_cmim from CORRECT to VSS gave 1.27 mV. The hold of
+   note 9 (1 pF, fed from CORRECT in phi1 and onto the far plates in phi2) gave 1.35 mV and again
+   cm_loop of 47.1, 49.4 and 43.2 mV at typ, slow and fast. Neither was kept.
 
 ## Benches and simulation
 
@@ -661,6 +679,35 @@ G2N.
     slow 0.903 mV, stage bench 1.88, 1.38 and 2.69 mV). Its tail was the model bench, listed after
     the shorter benches, and then the capacitor fault's stage run alone (930 s); the model bench
     is now listed right after the settling bench.
+28. The decks that drive stage_core through core_controls tied CM_PRESET low, so the operating
+    point left the CMFB integrator's output CORRECT at VDD (its virtual ground has no DC path
+    between the phases), and the output common mode started far low and came back at the
+    amplifier's slew. In a scratch copy of the settling deck with only the full-scale jumps (slow,
+    extracted pair, run build/scratch/fsx_base) it was 0.364 V at the end of the first phi2,
+    0.478 V at 200 ns and 0.534 V at 625 ns, against VCM = 0.54 V, so the
+    linearity bench's first levels and the settling bench's first jumps were read with the
+    common mode 20 to 50 mV low. The sequencer presets the integrator to VCM before READY;
+    core_controls and the next stage of the driven benches now hold CM_PRESET high for the first
+    20 ns, in the first phi1, through a kit buffer. The common mode then ends the first phi2 at
+    0.550 V and stays within 6 mV of VCM from the second clock on, through the jumps (run
+    fsx_pre). With the extracted pair
+    (`signoff sim`, runs lin_all, set_pre, set_pre2, cm_pre, stab_pre, stab_pre2 under
+    build/scratch/):
+
+    | figure | typ | slow | fast | before |
+    |---|---|---|---|---|
+    | linearity, inl_mv | 0.168 | 0.768 | 0.185 | 0.178, 0.903, 0.184 |
+    | settling, error_mv | 0.112 | 0.838 | 0.044 | 0.109, 0.838, 0.043 |
+    | settling, full_swing_mv | 0.174 | 0.860 | 0.179 | 0.174, 0.859, 0.178 |
+    | cmfb, cm_error_mv | 9.758 | 3.173 | 9.297 | 9.74, 2.86, 9.29 |
+    | stability, ripple_mv | 0.136 | 0.124 | 0.183 | 0.136, 0.125, 0.183 |
+
+    The slow mismatch samples are in the pending list. At slow the linearity error left is mostly
+    a segment offset: fitted with an offset a segment, the D = +1 segment sits 0.57 mV above and
+    the D = -1 segment 0.23 mV below the D = 0 one (0.39 to 0.78 mV and 0.09 to 0.40 mV on the
+    eight samples, 0.06 and 0.01 mV at typ), so the DAC's step and the sampled input's gain
+    differ at slow. Its cause is not traced. After those offsets 0.45 mV remain at slow and 0.56
+    to 1.18 mV on the samples.
 
 ## Layout of the ringamp pair
 
@@ -815,6 +862,15 @@ core at 16 levels that no fit uses. The spectrum bench runs a 4096-point coheren
     meet both; it would cost about 60 s more a run than the pair deck (530 to 590 s for the model
     bench, 220 to 265 s for each spectrum run, against 740 and 359 s). It was built against the
     CMFB of CMFB note 10, which was reverted, and did not land; the model stays as in note 9.
+
+11. With the CMFB preset in the decks' first phi1 (benches note 28) the agreement is 0.080, 0.529
+    and 0.216 mV at typ, slow and fast (run build/scratch/model_pre), against 0.074, 0.277 and
+    0.207 mV before. At slow the difference falls smoothly across the D = -1 segment, 0.529,
+    0.450, 0.308, 0.214 and 0.175 mV at -0.77, -0.68, -0.57, -0.49 and -0.38 V, and stays within
+    0.15 mV above it. Twelve start-up clocks in both decks in place of six gave 0.547 mV (run
+    model_w12) with the levels deck's output common mode settled from its first level, so it is
+    not the decks' start-up; the fit leaves that part of the slow stage's error out. The decks
+    keep six clocks.
 
 ## Sequencer bench and flow
 
