@@ -49,8 +49,8 @@ both full-scale jumps, and the stage bench converts each of its nine levels once
 jumps. The other whole-stage benches load the stage with the next stage's input network alone.
 The sndr and agreement rows come from the numpy stage model (model/) with parameters from block
 simulations at the same corner and sample. The figures come from the clean-clone CI run of
-a3af725 (`bash .ci/run` with an empty HOME, 99 minutes on 8 cores), whose circuits and benches are
-those of this revision. It ended SIGNOFF PASS for the pair's configuration and SIGNOFF OPEN for the
+988efca (`bash .ci/run` with an empty HOME on 8 cores), whose circuits and benches are those of
+this revision. It ended SIGNOFF PASS for the pair's configuration and SIGNOFF OPEN for the
 stage's and the ss-hot one: every failure is listed in signoff/pending with its reason.
 
 | row | limit | typ | slow | fast | status |
@@ -67,8 +67,8 @@ stage's and the ss-hot one: every failure is listed in signoff/pending with its 
 | ringamp_stability (stability bench) | 0.1 mV | 0.136 | 0.124 | 0.183 | missed at every corner |
 | cm_loop (cmfb bench) | 10 mV | 9.76 | 3.17 | 9.30 | met |
 | bias_startup (startup bench) | 200 ns | 83 | 106 | 55 | met |
-| sndr (spectrum bench, model, worst of 5 samples) | 58 dB min | 56.5 | 57.4 | 54.0 | missed at every corner |
-| sfdr, stretch (spectrum bench, model, worst of 5 samples) | 70 dB min | 62.2 | 67.8 | 58.1 | missed at every corner |
+| sndr (spectrum bench, model, worst of 5 samples) | 58 dB min | 56.4 | 57.96 | 54.0 | missed at every corner |
+| sfdr, stretch (spectrum bench, model, worst of 5 samples) | 70 dB min | 62.0 | 67.3 | 58.0 | missed at every corner |
 | model_agreement (model bench, model against the extracted stage core) | 0.25 mV | 0.080 | 0.529 | 0.216 | missed at slow |
 | logic_bench, logic_reset (logic bench: failed checks, unknown outputs after reset) | 0 | 0, 0 | | | met |
 | flow_violations (flow bench, routed sequencer) | 0 | 0 | | | met |
@@ -96,8 +96,9 @@ to 1.18 mV remain on the samples after those offsets, worst right after large ju
 28); neither cause is traced. The stability row fails on the drawn pair because both outputs
 drift together over the long amplification, about 9.6 uV/ns at fast, with no limit cycle: the
 differential ripple is under 0.002 mV. The ringamp sits in its dead zone with the output stage
-off while a net current of roughly 10 nA charges its output (ringamp note 40); the device that
-carries it in the extracted pair and not in the schematic is not found yet.
+off while a net current of roughly 10 nA charges its output (ringamp note 40). What carries it in
+the extracted pair and not in the schematic is not found yet: the drawn half-width fingers and
+the extracted wiring to ground, each tried on the schematic, do not.
 
 After a full-scale residue of the opposite sign, a full-scale residue now settles within the
 amplify phase. The settling bench reads, in mV against the ten times longer amplification:
@@ -137,8 +138,8 @@ offset with the extracted pair is 0.055, -0.010 and 0.190 mV at typ, slow and fa
 The model solves each side's flip-around charge balance with a residual fitted on twelve
 conversions of the stage core with its decisions forced from the bench, and draws what that fit
 leaves in the differential residue as a random term. With the extracted pair it agrees with the
-transistor stage core within 0.074, 0.277 and 0.207 mV at typ, slow and fast, and the worst SNDR
-of five samples is 56.5, 57.4 and 54.0 dB: the drawn pair's gain error adds in the D Vref/2
+transistor stage core within 0.080, 0.529 and 0.216 mV at typ, slow and fast, and the worst SNDR
+of five samples is 56.4, 57.96 and 54.0 dB: the drawn pair's gain error adds in the D Vref/2
 pattern with the capacitor mismatch. The sequencer meets its rows: 12837 checks on the RTL and as
 many on the synthesised gates with no failure, no unknown output after reset, and the routed
 block with no violation and 8.88 ns of setup and 0.129 ns of hold slack at the slow and fast
@@ -206,7 +207,8 @@ cores carried 8 to 14 runs for most of the run and each figure includes that sha
 | startup | 3, and 3 for the bias fault | 67 | 6 |
 | logic | 1, and 1 for the sequencer fault | under 2 | under 1 |
 
-`bash .ci/run` took 99 minutes. The runs add up to about 730 minutes of one thread (the column above, with DRC, LVS and extraction
+`bash .ci/run` took 99 minutes alone on the machine. The run of 988efca, whose benches run as
+long, took 119 minutes with one or two other simulations beside it for about an hour. The runs add up to about 730 minutes of one thread (the column above, with DRC, LVS and extraction
 for the rest), four times the 180 that one CI run may take (pending item ci_time). On 8 cores the
 run comes within about 20 minutes of CI's 120-minute limit; on 2 cores it would need about 6 hours
 and would not finish. Most of it is the eleven linearity runs, the stage and settling runs and

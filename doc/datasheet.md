@@ -12,10 +12,10 @@ synthesised sequencer sleeps and wakes the stage.
 Every stage bench simulates the drawn ringamp pair extracted. With a changing input and a real
 next stage, the stage settles every residue within the amplify phase at every corner, full-scale
 jumps of the opposite sign included, and meets its power, power-down, settling and common-mode
-rows. The reconstruction error misses its 1.6 mV at typ, at fast and at ss, 1.08 V, 85 C, because
-the drawn pair's residue gain is 0.5 to 0.7 % short of 2, and the nonlinearity at slow misses its
-0.8 mV after full-scale jumps. The stability row, the wake-up row at slow and the model's rows are
-not met either. Those rows are listed as open below, with their figures.
+rows and its nonlinearity row at every corner. The reconstruction error misses its 1.6 mV at
+typ, at fast and at ss, 1.08 V, 85 C, because the drawn pair's residue gain is 0.5 to 0.7 % short
+of 2, and the slow mismatch samples miss the nonlinearity limit. The stability row, the wake-up
+row at slow and the model's rows are not met either. Those rows are listed as open below, with their figures.
 
 ## Results
 
@@ -29,36 +29,38 @@ as schematics with estimated wire loads, "schematic" one with every block as a s
 |---|---|---|---|---|---|---|
 | function_typ: reconstruction error | 1.6 mV | 1.88 |  |  | extracted pair | missed at typ |
 | function: the same at every corner | 1.6 mV | 1.88 | 1.38 | 2.69 | extracted pair | missed at typ and fast |
-| residue_nonlinearity | 0.8 mV | 0.178 | 0.903 | 0.184 | extracted pair | missed at slow |
-| residue_nonlinearity_mismatch, 8 samples at slow | 0.8 mV |  | 0.782, 1.10, 1.37, 0.832, 0.858, 1.64, 1.26, 1.73 |  | extracted pair | missed on 7 of 8 |
-| settling after a 0.4 V step, from a residue of 0 and held | 1 mV | 0.109 | 0.838 | 0.043 | extracted pair | met |
-| full-scale residues, held and after the opposite full scale |  | 0.174 | 0.859 | 0.178 | extracted pair |  |
+| residue_nonlinearity | 0.8 mV | 0.168 | 0.768 | 0.185 | extracted pair | met |
+| residue_nonlinearity_mismatch, 8 samples at slow | 0.8 mV |  | 0.832, 1.13, 1.09, 0.855, 0.870, 1.20, 1.26, 1.42 |  | extracted pair | missed on every sample |
+| settling after a 0.4 V step, from a residue of 0 and held | 1 mV | 0.112 | 0.838 | 0.044 | extracted pair | met |
+| full-scale residues, held and after the opposite full scale |  | 0.174 | 0.860 | 0.179 | extracted pair |  |
 | supply_power | 1.2 mW | 1.049 |  |  | extracted pair | met |
 | powerdown_current | 5 uA |  |  | 2.48 | extracted pair | met |
 | wakeup (input common mode 50 mV high) | 16 clocks | 7 | no value | 7 | extracted pair | missed at slow |
-| ringamp_stability | 0.1 mV | 0.136 | 0.125 | 0.183 | extracted pair | missed at every corner |
-| cm_loop | 10 mV | 9.74 | 2.86 | 9.29 | extracted pair | met |
+| ringamp_stability | 0.1 mV | 0.136 | 0.124 | 0.183 | extracted pair | missed at every corner |
+| cm_loop | 10 mV | 9.76 | 3.17 | 9.30 | extracted pair | met |
 | bias_startup | 200 ns | 83 | 106 | 55 | schematic | met |
-| sndr (model, worst of 5 samples) | 58 dB min | 56.5 | 57.4 | 54.0 | model | missed at every corner |
-| sfdr, stretch (model, worst of 5 samples) | 70 dB min | 62.2 | 67.8 | 58.1 | model | missed at every corner |
-| model_agreement (model against the extracted stage core) | 0.25 mV | 0.0735 | 0.277 | 0.207 | model and extracted pair | missed at slow |
+| sndr (model, worst of 5 samples) | 58 dB min | 56.4 | 57.96 | 54.0 | model | missed at every corner |
+| sfdr, stretch (model, worst of 5 samples) | 70 dB min | 62.0 | 67.3 | 58.0 | model | missed at every corner |
+| model_agreement (model against the extracted stage core) | 0.25 mV | 0.080 | 0.529 | 0.216 | model and extracted pair | missed at slow |
 | logic_bench, logic_reset (failed checks, unknown outputs after reset) | 0 | 0, 0 |  |  | RTL and gate netlist | met |
 | flow_violations (routed sequencer) | 0 | 0 |  |  | routed sequencer | met |
 | flow_setup_slack, flow_hold_slack (slow and fast, 5 % derate) | 0 ns min | 8.88, 0.129 |  |  | routed sequencer | met |
 | pair_settling (drawn pair alone, extracted; signoff/ringamp_pair.toml) | 1 mV | 0.121 | 0.117 | 0.024 | extracted, pair alone | met |
 
 A full-scale residue settles within the amplify phase after a full-scale residue of the opposite
-sign: +0.8 V after -0.8 V and the reverse end 0.174 and 0.077 mV (typ), 0.859 and 0.410 mV (slow)
+sign: +0.8 V after -0.8 V and the reverse end 0.174 and 0.077 mV (typ), 0.860 and 0.410 mV (slow)
 and 0.163 and 0.051 mV (fast) from the value that a ten times longer amplification reaches
 (settling bench, extracted pair). The function rows miss on the drawn pair's gain, which the
-linearity bench fits at 1.9896, 1.9957 and 1.9863 (typ, slow, fast), and the nonlinearity at slow
-misses after large jumps of the input, while the output common mode settles. At slow the wake-up
+linearity bench fits at 1.9896, 1.9962 and 1.9863 (typ, slow, fast). The nonlinearity is met at
+every corner, but the slow mismatch samples miss: at slow the D = +1 and D = -1 segments sit 0.1 to
+0.8 mV off the D = 0 one, and the residues right after large jumps carry up to 1.2 mV more on the
+samples. At slow the wake-up
 bench, whose input common mode is 50 mV high, finds its late residues 1 % small, because the
 common-mode loop's amplifier slews its correction for the whole amplify phase.
 
 At ss, 1.08 V, 85 C with worst-case passives (signoff/slow_hot.toml), where the bias current and
 the slew are lowest, the stage bench gives 1.78 mV (missed, the same gain error), the linearity
-bench 0.524 mV and the settling bench 0.221 mV, with full-scale jumps ending 0.210 and 0.088 mV
+bench 0.259 mV and the settling bench 0.249 mV, with full-scale jumps ending 0.213 and 0.096 mV
 short.
 
 The corners are tt, 1.2 V, 27 C (typ), ss, 1.08 V, -40 C with worst-case passives (slow) and

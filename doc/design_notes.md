@@ -350,8 +350,19 @@ G2N.
     for the auto-zero and gate-charging switches on IN, GN and G2N); the schematic with those
     switches split the same way gives 0.0598 mV at fast, as without (runs stab_split,
     stab_sch). Solver error: reltol 1e-4 gives 0.18285 mV, as with the default (run stab_xa);
-    the trapezoidal method gives 0.456 mV (stab_xb). Which device carries the current in the
-    extracted pair and not in the schematic is still open.
+    the trapezoidal method gives 0.456 mV (stab_xb). Nor do the output devices, the stage-2 NMOS
+    load and the output reset switches split into half-width fingers as drawn (0.0594 mV,
+    stab_split2), nor the extracted wiring to ground on dzn, dzp, hs, ts, CP, CN and OUT added to
+    the schematic (9 to 23 fF a node, 0.0598 mV, stab_parA and stab_parB), nor the wiring of V1,
+    CP, CN, GN, G2N and IN at the extracted 36 to 55 fF (0.0616 mV, stab_P1), nor the fingering
+    of XI2P and XHD as drawn (0.0597 mV, stab_S1 and stab_S2). The extracted netlist itself, run
+    as the pair's schematic, gives 0.183 mV (stab_X0); with every coupling between two signal
+    nets moved to ground on both nets 0.184 mV (stab_X1), with pre_layout=1 0.177 mV (stab_X2),
+    and without its junction areas 0.183 mV (stab_X3). Its devices, merged by parallel fingers,
+    match the schematic's in every width and length. Which current charges the output in the
+    extracted pair and not in the schematic is still open. The extracted-level wiring also
+    moves the gain: pair_step with 0.8 V residues at typ gives 0.796464 V on the schematic and
+    0.795942 V with that wiring (runs ps_base and ps_P1), 0.44 and 0.51 % short of 0.8 V.
 
 ## Comparator, clock generator and DAC logic
 
