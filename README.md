@@ -57,7 +57,7 @@ stage's and the ss-hot one: every failure is listed in signoff/pending with its 
 |---|---|---|---|---|---|
 | function_typ: reconstruction error (stage bench) | 1.6 mV | 1.88 | | | missed at typ |
 | function: the same at every corner | 1.6 mV | 1.88 | 1.38 | 2.69 | missed at typ and fast |
-| residue_nonlinearity (linearity bench) | 0.8 mV | 0.168 | 0.768 | 0.185 | met |
+| residue_nonlinearity (linearity bench) | 0.8 mV | 0.168 | 0.768 | 0.185 | met at typ and fast; fails at slow when a level follows the opposite full scale |
 | residue_nonlinearity_mismatch, 8 samples at slow | 0.8 mV | | 0.832, 1.13, 1.09, 0.855, 0.870, 1.20, 1.26, 1.42 | | missed on every sample |
 | settling after a 0.4 V step, from a residue of 0 and held (settling bench) | 1 mV | 0.112 | 0.838 | 0.044 | met |
 | full-scale residues, held and after the opposite full scale (settling bench) | | 0.174 | 0.860 | 0.179 | |
@@ -89,7 +89,8 @@ With a changing input some rows fail on the drawn pair. The function rows fail a
 and at ss, 1.08 V, 85 C because the drawn pair's gain is short: the residue gain fitted to the
 linearity bench's levels is 1.9896, 1.9962 and 1.9863 at typ, slow and fast, and the stage
 bench's levels less that slope stay within 0.13 to 0.19 mV at typ, fast and ss hot. The
-nonlinearity is met at every corner, at slow by 0.03 mV. The eight slow mismatch samples miss at
+nonlinearity is met at typ and fast. At slow it fails when a level follows the opposite full
+scale, because the residue depends on the previous conversion. The eight slow mismatch samples miss at
 0.83 to 1.42 mV: at slow the D = +1 segment sits 0.4 to 0.8 mV above and the D = -1 segment 0.1 to
 0.4 mV below the D = 0 one, so the DAC's step and the sampled input's gain differ there, and 0.56
 to 1.18 mV remain on the samples after those offsets, worst right after large jumps (benches note
