@@ -173,14 +173,25 @@ def test_settling_needs_both_signs():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_ripple_takes_the_worst_case_and_node(order):
+def test_ripple_takes_the_worst_differential_case(order):
     lines = [
-        "ripple: outp=2e-5 outn=1e-5 diff=1e-5",
-        "ripple: outp=1e-5 outn=6e-5 diff=2e-5",
+        "ripple: outp=2e-4 outn=1e-5 diff=1e-5",
+        "ripple: outp=1e-5 outn=6e-4 diff=2e-5",
         "ripple: outp=1e-5 outn=1e-5 diff=3e-5",
         "ripple: outp=1e-5 outn=1e-5 diff=1e-5",
     ][::order]
-    assert measure.ripple_mv(records(lines, "ripple")) == pytest.approx(0.06, rel=1e-6)
+    assert measure.ripple_mv(records(lines, "ripple")) == pytest.approx(0.03, rel=1e-6)
+
+
+def test_ripple_needs_the_differential_figure():
+    lines = ["ripple: outp=1e-5 outn=1e-5"] + ["ripple: outp=1e-5 outn=1e-5 diff=1e-5"] * 3
+    with pytest.raises(measure.RecordError):
+        measure.ripple_mv(records(lines, "ripple"))
+
+
+def test_ripple_needs_four_cases():
+    with pytest.raises(measure.RecordError):
+        measure.ripple_mv(records(["ripple: diff=1e-5"] * 3, "ripple"))
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -140,13 +140,14 @@ def settling_error_mv(records):
 
 
 def ripple_mv(records, minimum=4):
-    """Worst peak-to-peak of VOUTP, VOUTN and their difference over all cases."""
+    """Worst peak-to-peak of the differential output over all cases.
+
+    A common drift of both outputs is no ripple of the differential output, so the
+    single-ended figures in the records are not read.
+    """
     if len(records) < minimum:
         raise RecordError(f"{len(records)} ripple cases, at least {minimum} needed")
-    worst = 0.0
-    for record in records:
-        worst = max(worst, *need(record, "outp", "outn", "diff"))
-    return worst * 1e3
+    return max(need(record, "diff")[0] for record in records) * 1e3
 
 
 def cm_error_mv(records, clocks=8):
