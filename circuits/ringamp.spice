@@ -22,15 +22,15 @@ XIDBN idleb idle VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XI1P V1 IN VDD VDD sg13_lv_pmos w=32u l=0.25u ng=8 $ 0.25 um is the strongest PMOS at slow
 XI1N V1 GN VSS VSS sg13_lv_nmos w=16u l=0.25u ng=4 $ 16x the VB1N diode
 XC1N IN GN cap_cmim w=10u l=10u $ 150 fF, about 0.7 of the input reaches GN
-XG1NN GN AZ VB1N VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ only charges a gate node
-XG1NP GN azb VB1N VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ only charges a gate node
+XG1NN GN AZ VB1N VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ recharges GN within phi1 at slow
+XG1NP GN azb VB1N VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ recharges GN within phi1 at slow
 
 * stage 2 with AP-CMOS dead zone
 XI2P CP V1 VDD VDD sg13_lv_pmos w=12u l=0.25u ng=3 $ 3/8 of the stage-1 PMOS, 6x the reference
 XI2N CN G2N VSS VSS sg13_lv_nmos w=6u l=0.25u ng=2 $ 6x the VB1N diode
 XC2N V1 G2N cap_cmim w=8u l=8u $ 96 fF, keeps about 0.7 of V1 at G2N
-XG2NN G2N AZ VB1N VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ only charges a gate node
-XG2NP G2N azb VB1N VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ only charges a gate node
+XG2NN G2N AZ VB1N VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ recharges G2N within phi1 at slow
+XG2NP G2N azb VB1N VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ recharges G2N within phi1 at slow
 XAPN CP VBN CN VSS sg13_lv_nmos w=8u l=0.5u ng=2 $ 4x its copy in the VBN stack
 XAPP CN VBP CP VDD sg13_lv_pmos w=16u l=0.25u ng=4 $ 4x its copy in the VBP stack
 * The stage-2 loads clamp CP and CN one gate-source voltage from their rails, keep both poles
@@ -53,8 +53,10 @@ XDZP CN OUT dzp VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum device, pulls CN
 XDZPSW dzp enb VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1 $ series switch and current limit
 
 * auto-zero in AZ, output held at VCM until EN
-XAZN IN AZ V1 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 $ 0.5 um for drive at VDD/2 and low injection
-XAZP IN azb V1 VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 $ 0.5 um for drive at VDD/2 and low injection
+* The auto-zero and gate-node switches have about 0.1 V of overdrive at slow, -40 C; narrower
+* ones left IN, GN and G2N short of their phi1 values, so a residue kept the previous input.
+XAZN IN AZ V1 VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ settles IN within phi1 at slow; 0.5 um long for drive at VDD/2
+XAZP IN azb V1 VDD sg13_lv_pmos w=2u l=0.5u ng=1 $ settles IN within phi1 at slow; 0.5 um long for drive at VDD/2
 XRSTN OUT idle VCM VSS sg13_lv_nmos w=1u l=0.5u ng=1 $ charges the load within PHI1 at slow
 XRSTP OUT idleb VCM VDD sg13_lv_pmos w=2u l=0.5u ng=1 $ charges the load within PHI1 at slow
 

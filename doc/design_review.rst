@@ -576,3 +576,9 @@ Findings in use
        91 mV at ss, 1.08 V, 85 C.
      - Comparator units of 3 um and I_ref doubled.
      - settling, linearity and stage benches; signoff/slow_hot.toml.
+   * - R9-3 memory at slow
+     - serious
+     - At slow, levels converted right after the opposite full scale left the line by 1.58 mV: the
+       auto-zero and gate-node switches did not settle their nodes within phi1.
+     - Auto-zero switches of 2 um, gate-node switches of 2 and 4 um.
+     - linearity_order bench, row residue_nonlinearity_order.

@@ -311,10 +311,14 @@ for members in pairs:
                                                        (member['x'] + member['w'] + PLATE - 350) // TRUNK + 1)}
                for member in members]
     chosen = place_twins(*bottoms)
-    tops = [{'net': member['plus'], 'slots': [other for other in range((member['x'] + 820) // TRUNK + 1,
-                                                                        (member['x'] + member['w'] - 820) // TRUNK + 1)
-                                              if abs(other - slot) >= 2]}
-            for member, slot in zip(members, chosen)]
+    # the pad lies inside the PCell's TopMetal1, which is inset from the MIM
+    tops = []
+    for member, slot in zip(members, chosen):
+        plate = member['cell'].bbox_per_layer(layout.layer(*TOPMETAL1))
+        left, right = member['x'] + plate.left, member['x'] + plate.right
+        tops.append({'net': member['plus'], 'slots': [other for other in range((left + 820) // TRUNK + 1,
+                                                                               (right - 820) // TRUNK + 1)
+                                                      if abs(other - slot) >= 2]})
     place_twins(*tops)
 
 for net in sorted(points, key=lambda n: (n not in pair_ports, n)):

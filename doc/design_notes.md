@@ -363,6 +363,31 @@ G2N.
     extracted pair and not in the schematic is still open. The extracted-level wiring also
     moves the gain: pair_step with 0.8 V residues at typ gives 0.796464 V on the schematic and
     0.795942 V with that wiring (runs ps_base and ps_P1), 0.44 and 0.51 % short of 0.8 V.
+41. At slow a residue carried the previous conversion, so levels right after the opposite full
+    scale left the line (linearity_order bench, 1.58 mV against 0.8 mV). Traced on scratch copies
+    of that deck with the drawn pair extracted (slow, build/scratch): the charge sampled on Cs and Cf
+    agreed with the input within 0.1 mV in every conversion, but AMP_IN at the end of phi1 moved
+    with the previous conversion, and a fit with a term in the previous input took -0.51 mV per
+    volt (run diag). The auto-zero switches (0.5 um) and the switches that recharge GN and G2N to
+    VB1N (0.5 and 1 um) have about 0.1 V of overdrive at ss, -40 C, and did not settle their nodes
+    within phi1. With only the auto-zero switches four times wider in the extracted netlist the
+    figure fell to 1.02 mV and the previous-input term to 0.07 mV/V (run vazw); with the GN and
+    G2N switches four times wider as well, to 0.76 mV (run e7). These did not move it: 1 pF on
+    each bias line (1.68 mV, run vbias), VBN and VBP from stacks with 0.3 V of extra headroom
+    (1.09 mV, e1), the same with two and four times the output stage's idle current (1.11 and
+    1.12 mV, e3 and e4), the pair without its DZD devices (0.98 mV, e5) and output reset switches
+    four times wider (1.02 mV, e8). The auto-zero switches alone, redrawn at 2 um, raised the
+    full-scale jump at slow from 0.86 to 1.41 mV, since their junctions load V1; redrawn at 1 um
+    each, at 2 and 0.5 um, or at 1 and 0.5 um (NMOS and PMOS), they gave 1.76, 1.98 and 2.06 mV
+    and full-scale jumps of 1.61 to 1.93 mV, the drawn wiring moving with each placement. With the
+    wider gate-node switches, the layout script wrote no GDS for auto-zero switches of 1 or
+    0.5 um, and those were not pursued. The kept circuit has
+    auto-zero switches of 2 um and gate-node switches of 2 and 4 um, redrawn and extracted: at
+    slow the linearity_order bench gives 0.621 mV, the shuffled linearity bench 0.366 mV (was
+    0.768), and the settling bench 0.059 mV for the 0.4 V step and 0.163 mV for the full-scale
+    jumps (was 0.838 and 0.860; runs m2 and m2b). What remains at slow is a spread of the end
+    state for one input that follows the previous conversion (up to 0.6 mV input-referred at the
+    full scale), which none of the changes above reduced.
 
 ## Comparator, clock generator and DAC logic
 
@@ -720,6 +745,13 @@ G2N.
     differ at slow. Its cause is not traced. After those offsets 0.45 mV remain at slow and 0.56
     to 1.18 mV on the samples.
 
+29. The linearity_order bench converts 25 levels, each right after the opposite full scale, and
+    fits all 50 conversions with one line (row residue_nonlinearity_order, slow). Read as the
+    stage's own output 1 ns before the next stage samples, the residues differ from the voltage
+    that the next stage holds by up to 0.9 mV: its summing-node reset switch, opening, kicks the
+    output common mode down by about 7 mV, and the two sides take it differently. The row reads
+    what the next stage holds, as the linearity bench does; the kick was left as it is.
+
 ## Layout of the ringamp pair
 
 1. The first LVS run found no ringamp subcircuit in the pair's schematic. circuits/ringamp_pair.spice
@@ -796,6 +828,10 @@ G2N.
     this layout, 0.497 and 1.13 mV with the previous one and 0.110 and 0.561 mV with the schematic
     pair (runs settling_after1_slow, settling_before_slow and settling_schematic_slow). The row
     holds, but the full-swing figure doubled, which points at the added wiring on GN and G2N.
+
+12. With wider auto-zero switches the capacitor row moved left, and one top plate's TopMetal1 pad
+    stood 0.2 um beyond the plate's TopMetal1, which the PCell insets 0.22 um from the MIM (DRC
+    TM1.a). The pad's slot is now chosen inside the PCell's TopMetal1.
 
 ## Stage model
 
