@@ -57,8 +57,9 @@ stage's and the ss-hot one: every failure is listed in signoff/pending with its 
 |---|---|---|---|---|---|
 | function_typ: reconstruction error (stage bench) | 1.6 mV | 1.88 | | | missed at typ |
 | function: the same at every corner | 1.6 mV | 1.88 | 1.38 | 2.69 | missed at typ and fast |
-| residue_nonlinearity (linearity bench) | 0.8 mV | 0.168 | 0.768 | 0.185 | met at typ and fast; fails at slow when a level follows the opposite full scale |
-| residue_nonlinearity_mismatch, 8 samples at slow | 0.8 mV | | 0.832, 1.13, 1.09, 0.855, 0.870, 1.20, 1.26, 1.42 | | missed on every sample |
+| residue_nonlinearity (linearity bench) | 0.8 mV | 0.168 | 0.768 | 0.185 | met; 0.366 at slow in this revision |
+| residue_nonlinearity_order (linearity_order bench, each level after the opposite full scale) | 0.8 mV | | 0.621 | | met (this revision) |
+| residue_nonlinearity_mismatch, 8 samples at slow | 0.8 mV | | 0.443, 0.382, 0.517, 0.404, 0.369, 0.557, 0.481, 0.507 | | met (this revision) |
 | settling after a 0.4 V step, from a residue of 0 and held (settling bench) | 1 mV | 0.112 | 0.838 | 0.044 | met |
 | full-scale residues, held and after the opposite full scale (settling bench) | | 0.174 | 0.860 | 0.179 | |
 | supply_power (power bench) | 1.2 mW | 1.049 | | | met |
@@ -88,18 +89,19 @@ The same benches run at ss, 1.08 V, 85 C with the slow corner's worst-case passi
 With a changing input some rows fail on the drawn pair. The function rows fail at typ, at fast
 and at ss, 1.08 V, 85 C because the drawn pair's gain is short: the residue gain fitted to the
 linearity bench's levels is 1.9896, 1.9962 and 1.9863 at typ, slow and fast, and the stage
-bench's levels less that slope stay within 0.13 to 0.19 mV at typ, fast and ss hot. The
-nonlinearity is met at typ and fast. At slow it fails when a level follows the opposite full
-scale, because the residue depends on the previous conversion. The eight slow mismatch samples miss at
-0.83 to 1.42 mV: at slow the D = +1 segment sits 0.4 to 0.8 mV above and the D = -1 segment 0.1 to
-0.4 mV below the D = 0 one, so the DAC's step and the sampled input's gain differ there, and 0.56
-to 1.18 mV remain on the samples after those offsets, worst right after large jumps (benches note
-28); neither cause is traced. The stability row fails on the drawn pair because both outputs
-drift together over the long amplification, about 9.6 uV/ns at fast, with no limit cycle: the
-differential ripple is under 0.002 mV. The ringamp sits in its dead zone with the output stage
-off while a net current of roughly 10 nA charges its output (ringamp note 40). What carries it in
-the extracted pair and not in the schematic is not found yet: the drawn half-width fingers and
-the extracted wiring to ground, each tried on the schematic, do not.
+bench's levels less that slope stay within 0.13 to 0.19 mV at typ, fast and ss hot. In this
+revision the ringamp's auto-zero switches are 2 um and its gate-node switches 2 and 4 um, so
+that IN, GN and G2N settle within phi1 at slow (ringamp note 41). The tables are from the CI run
+of 988efca, before that change, except where a row says "this revision"; no full CI run was made
+of this revision. Its scratch runs (`signoff sim`, extracted pair, driven next stage) give at
+slow: the linearity bench 0.366 mV, the eight slow mismatch samples 0.443, 0.382, 0.517, 0.404,
+0.369, 0.557, 0.481 and 0.507 mV, the linearity_order bench, which converts each of 25 levels
+right after the opposite full scale, 0.621 mV, and the settling bench 0.059 mV for the 0.4 V step
+and 0.163 mV for the full-scale jumps; all met. The stage bench gives 1.97, 1.38 and 2.65 mV at
+typ, slow and fast (function rows missed, the drawn pair's gain), the model bench 0.529 mV at slow
+(missed), and the wake-up bench no value at slow. The stability row reads the differential
+output's peak-to-peak, as the specification states it; both outputs also drift together inside
+the dead zone over the stretched phase, which is no differential ripple.
 
 After a full-scale residue of the opposite sign, a full-scale residue now settles within the
 amplify phase. The settling bench reads, in mV against the ten times longer amplification:

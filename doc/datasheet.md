@@ -12,16 +12,19 @@ synthesised sequencer sleeps and wakes the stage.
 Every stage bench simulates the drawn ringamp pair extracted. With a changing input and a real
 next stage, the stage settles every residue within the amplify phase at every corner, full-scale
 jumps of the opposite sign included, and meets its power, power-down, settling and common-mode
-rows and its nonlinearity row at typ and fast; at slow the nonlinearity fails when a level
-follows the opposite full scale. The reconstruction error misses its 1.6 mV at
+rows and its nonlinearity rows at every corner, on every slow mismatch sample and with each level
+right after the opposite full scale. The reconstruction error misses its 1.6 mV at
 typ, at fast and at ss, 1.08 V, 85 C, because the drawn pair's residue gain is 0.5 to 0.7 % short
-of 2, and the slow mismatch samples miss the nonlinearity limit. The stability row, the wake-up
+of 2. The stability row, the wake-up
 row at slow and the model's rows are not met either. Those rows are listed as open below, with their figures.
 
 ## Results
 
-Figures come from the clean-clone CI run of this revision's circuits and benches (`signoff run`
-on signoff/stage.toml, signoff/slow_hot.toml and signoff/ringamp_pair.toml). "Extracted pair" is
+Figures come from the clean-clone CI run of 988efca (`signoff run`
+on signoff/stage.toml, signoff/slow_hot.toml and signoff/ringamp_pair.toml), before the ringamp's
+auto-zero and gate-node switches were widened so that they settle within phi1 at slow. The slow
+nonlinearity figures, the linearity_order row and the mismatch samples come from scratch runs of
+this revision (`signoff sim`); no full CI run was made of this revision. "Extracted pair" is
 a transistor simulation of the stage with the drawn ringamp pair extracted and the other blocks
 as schematics with estimated wire loads, "schematic" one with every block as a schematic, and
 "model" the numpy stage model with parameters from block simulations at the same corner.
@@ -30,8 +33,9 @@ as schematics with estimated wire loads, "schematic" one with every block as a s
 |---|---|---|---|---|---|---|
 | function_typ: reconstruction error | 1.6 mV | 1.88 |  |  | extracted pair | missed at typ |
 | function: the same at every corner | 1.6 mV | 1.88 | 1.38 | 2.69 | extracted pair | missed at typ and fast |
-| residue_nonlinearity | 0.8 mV | 0.168 | 0.768 | 0.185 | extracted pair | met at typ and fast; fails at slow when a level follows the opposite full scale |
-| residue_nonlinearity_mismatch, 8 samples at slow | 0.8 mV |  | 0.832, 1.13, 1.09, 0.855, 0.870, 1.20, 1.26, 1.42 |  | extracted pair | missed on every sample |
+| residue_nonlinearity | 0.8 mV | 0.168 | 0.366 | 0.185 | extracted pair | met |
+| residue_nonlinearity_order, each level after the opposite full scale | 0.8 mV |  | 0.621 |  | extracted pair | met |
+| residue_nonlinearity_mismatch, 8 samples at slow | 0.8 mV |  | 0.443, 0.382, 0.517, 0.404, 0.369, 0.557, 0.481, 0.507 |  | extracted pair | met |
 | settling after a 0.4 V step, from a residue of 0 and held | 1 mV | 0.112 | 0.838 | 0.044 | extracted pair | met |
 | full-scale residues, held and after the opposite full scale |  | 0.174 | 0.860 | 0.179 | extracted pair |  |
 | supply_power | 1.2 mW | 1.049 |  |  | extracted pair | met |
@@ -53,10 +57,8 @@ sign: +0.8 V after -0.8 V and the reverse end 0.174 and 0.077 mV (typ), 0.860 an
 and 0.163 and 0.051 mV (fast) from the value that a ten times longer amplification reaches
 (settling bench, extracted pair). The function rows miss on the drawn pair's gain, which the
 linearity bench fits at 1.9896, 1.9962 and 1.9863 (typ, slow, fast). The nonlinearity is met at
-typ and fast and fails at slow when a level follows the opposite full scale, and the slow
-mismatch samples miss: at slow the D = +1 and D = -1 segments sit 0.1 to
-0.8 mV off the D = 0 one, and the residues right after large jumps carry up to 1.2 mV more on the
-samples. At slow the wake-up
+every corner, on the slow mismatch samples and with each level right after the opposite full
+scale. At slow the wake-up
 bench, whose input common mode is 50 mV high, finds its late residues 1 % small, because the
 common-mode loop's amplifier slews its correction for the whole amplify phase.
 
