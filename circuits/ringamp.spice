@@ -53,8 +53,8 @@ XDZP CN OUT dzp VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum device, pulls CN
 XDZPSW dzp enb VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1 $ series switch and current limit
 
 * auto-zero in AZ, output held at VCM until EN
-* The auto-zero and gate-node switches have about 0.1 V of overdrive at slow, -40 C; narrower
-* ones left IN, GN and G2N short of their phi1 values, so a residue kept the previous input.
+* The auto-zero and gate-node switches have about 0.1 V of overdrive at slow, -40 C, so they are
+* wide enough to settle IN, GN and G2N within phi1 there.
 XAZN IN AZ V1 VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ settles IN within phi1 at slow; 0.5 um long for drive at VDD/2
 XAZP IN azb V1 VDD sg13_lv_pmos w=2u l=0.5u ng=1 $ settles IN within phi1 at slow; 0.5 um long for drive at VDD/2
 XRSTN OUT idle VCM VSS sg13_lv_nmos w=1u l=0.5u ng=1 $ charges the load within PHI1 at slow
