@@ -41,108 +41,109 @@ stage. The datasheet is doc/datasheet.md.
 
 The ringamp pair is drawn (layout/ringamp_pair.py), DRC clean and LVS matched, and every stage
 bench simulates it extracted. The other blocks are schematics with their estimated wire loads. In
-the stage, linearity and settling benches the next stage is a copy of the core with 200 fF Cs and
-Cf on its own clock generator from the inverted CLK, so each amplification starts as it does in
-the pipeline: that stage's Cs plates at its DAC level, its Cf plates at its own residue and its
-comparators' plates at VSS. The linearity bench converts its 33 levels in a shuffled order with
-both full-scale jumps, and the stage bench converts each of its nine levels once, with both
-jumps. The other whole-stage benches load the stage with the next stage's input network alone.
-The sndr and agreement rows come from the numpy stage model (model/) with parameters from block
-simulations at the same corner and sample. The figures come from the clean-clone CI run of
-988efca (`bash .ci/run` with an empty HOME on 8 cores), whose circuits and benches are those of
-this revision. It ended SIGNOFF PASS for the pair's configuration and SIGNOFF OPEN for the
-stage's and the ss-hot one: every failure is listed in signoff/pending with its reason.
+the stage, linearity, linearity_order and settling benches the next stage is a copy of the core
+with 200 fF Cs and Cf on its own clock generator from the inverted CLK, so each amplification
+starts as it does in the pipeline: that stage's Cs plates at its DAC level, its Cf plates at its
+own residue and its comparators' plates at VSS. The linearity bench converts its 33 levels in a
+shuffled order with both full-scale jumps, the linearity_order bench converts each of 25 levels
+right after the opposite full scale, and the stage bench converts each of its nine levels once,
+with both jumps. The other whole-stage benches load the stage with the next stage's input network
+alone. The sndr and agreement rows come from the numpy stage model (model/) with parameters from
+block simulations at the same corner and sample. The figures come from the clean-clone CI run of
+7656abf (`bash .ci/run` with an empty HOME on 8 cores, 57 minutes), whose circuits and benches
+are those of this revision. It ended SIGNOFF PASS for the pair's configuration and SIGNOFF OPEN
+for the stage's and the ss-hot one: every failure is listed in signoff/pending with its reason.
 
 | row | limit | typ | slow | fast | status |
 |---|---|---|---|---|---|
-| function_typ: reconstruction error (stage bench) | 1.6 mV | 1.88 | | | missed at typ |
-| function: the same at every corner | 1.6 mV | 1.88 | 1.38 | 2.69 | missed at typ and fast |
-| residue_nonlinearity (linearity bench) | 0.8 mV | 0.168 | 0.768 | 0.185 | met; 0.366 at slow in this revision |
-| residue_nonlinearity_order (linearity_order bench, each level after the opposite full scale) | 0.8 mV | | 0.621 | | met (this revision) |
-| residue_nonlinearity_mismatch, 8 samples at slow | 0.8 mV | | 0.443, 0.382, 0.517, 0.404, 0.369, 0.557, 0.481, 0.507 | | met (this revision) |
-| settling after a 0.4 V step, from a residue of 0 and held (settling bench) | 1 mV | 0.112 | 0.838 | 0.044 | met |
-| full-scale residues, held and after the opposite full scale (settling bench) | | 0.174 | 0.860 | 0.179 | |
-| supply_power (power bench) | 1.2 mW | 1.049 | | | met |
-| powerdown_current (powerdown bench) | 5 uA | | | 2.48 | met |
+| function_typ: reconstruction error (stage bench) | 1.6 mV | 1.95 | | | missed |
+| function: the same at every corner | 1.6 mV | 1.95 | 1.36 | 2.64 | missed at typ and fast |
+| residue_nonlinearity (linearity bench) | 0.8 mV | 0.075 | 0.348 | 0.128 | met |
+| residue_nonlinearity_order (linearity_order bench) | 0.8 mV | 0.083 | 0.594 | 0.223 | met |
+| residue_nonlinearity_mismatch, 8 samples at slow (linearity bench) | 0.8 mV | | 0.412, 0.381, 0.490, 0.424, 0.353, 0.529, 0.440, 0.490 | | met |
+| settling after a 0.4 V step, from a residue of 0 and held (settling bench) | 1 mV | 0.045 | 0.067 | 0.058 | met |
+| full-scale residues, held and after the opposite full scale (settling bench) | | 0.037 | 0.156 | 0.079 | |
+| supply_power (power bench) | 1.2 mW | 1.043 | | | met |
+| powerdown_current (powerdown bench) | 5 uA | | | 2.51 | met |
 | wakeup (wakeup bench, input common mode 50 mV high) | 16 clocks | 7 | no value | 7 | missed at slow |
-| ringamp_stability (stability bench) | 0.1 mV | 0.136 | 0.124 | 0.183 | missed at every corner |
-| cm_loop (cmfb bench) | 10 mV | 9.76 | 3.17 | 9.30 | met |
-| bias_startup (startup bench) | 200 ns | 83 | 106 | 55 | met |
-| sndr (spectrum bench, model, worst of 5 samples) | 58 dB min | 56.4 | 57.96 | 54.0 | missed at every corner |
-| sfdr, stretch (spectrum bench, model, worst of 5 samples) | 70 dB min | 62.0 | 67.3 | 58.0 | missed at every corner |
-| model_agreement (model bench, model against the extracted stage core) | 0.25 mV | 0.080 | 0.529 | 0.216 | missed at slow |
+| ringamp_stability (stability bench, differential peak-to-peak) | 0.1 mV | 0.0006 | 0.0012 | 0.0017 | met |
+| cm_loop (cmfb bench) | 10 mV | 9.14 | 4.09 | 8.00 | met |
+| bias_startup (startup bench) | 200 ns | 84 | 116 | 57 | met |
+| sndr (spectrum bench, model, worst of 5 samples) | 58 dB min | 56.1 | 57.6 | 54.1 | missed at every corner |
+| sfdr, stretch (spectrum bench, model, worst of 5 samples) | 70 dB min | 61.4 | 68.1 | 58.1 | missed at every corner |
+| model_agreement (model bench, model against the extracted stage core) | 0.25 mV | 0.105 | 0.529 | 0.143 | missed at slow |
 | logic_bench, logic_reset (logic bench: failed checks, unknown outputs after reset) | 0 | 0, 0 | | | met |
 | flow_violations (flow bench, routed sequencer) | 0 | 0 | | | met |
 | flow_setup_slack, flow_hold_slack (flow bench, slow and fast, 5 % derate) | 0 ns min | 8.88, 0.129 | | | met |
-| pair_settling (pair_step bench, drawn pair alone, extracted; signoff/ringamp_pair.toml) | 1 mV | 0.121 | 0.117 | 0.024 | met |
+| pair_settling (pair_step bench, drawn pair alone, extracted; signoff/ringamp_pair.toml) | 1 mV | 0.020 | 0.102 | 0.017 | met |
 
 The same benches run at ss, 1.08 V, 85 C with the slow corner's worst-case passives
 (signoff/slow_hot.toml), where the bias current and the ringamps' slew are lowest:
 
 | row | limit | ss, 1.08 V, 85 C | status |
 |---|---|---|---|
-| function: reconstruction error (stage bench) | 1.6 mV | 1.78 | missed |
-| residue_nonlinearity (linearity bench) | 0.8 mV | 0.259 | met |
-| settling after a 0.4 V step, from a residue of 0 and held (settling bench) | 1 mV | 0.249 | met |
-| full-scale residues, held and after the opposite full scale (settling bench) | | 0.213 | |
+| function: reconstruction error (stage bench) | 1.6 mV | 1.92 | missed |
+| residue_nonlinearity (linearity bench) | 0.8 mV | 0.274 | met |
+| residue_nonlinearity_order (linearity_order bench) | 0.8 mV | 0.206 | met |
+| settling after a 0.4 V step, from a residue of 0 and held (settling bench) | 1 mV | 0.158 | met |
+| full-scale residues, held and after the opposite full scale (settling bench) | | 0.346 | |
 
-With a changing input some rows fail on the drawn pair. The function rows fail at typ, at fast
-and at ss, 1.08 V, 85 C because the drawn pair's gain is short: the residue gain fitted to the
-linearity bench's levels is 1.9896, 1.9962 and 1.9863 at typ, slow and fast, and the stage
-bench's levels less that slope stay within 0.13 to 0.19 mV at typ, fast and ss hot. In this
-revision the ringamp's auto-zero switches are 2 um and its gate-node switches 2 and 4 um, so
-that IN, GN and G2N settle within phi1 at slow (ringamp note 41). The tables are from the CI run
-of 988efca, before that change, except where a row says "this revision"; no full CI run was made
-of this revision. Its scratch runs (`signoff sim`, extracted pair, driven next stage) give at
-slow: the linearity bench 0.366 mV, the eight slow mismatch samples 0.443, 0.382, 0.517, 0.404,
-0.369, 0.557, 0.481 and 0.507 mV, the linearity_order bench, which converts each of 25 levels
-right after the opposite full scale, 0.621 mV, and the settling bench 0.059 mV for the 0.4 V step
-and 0.163 mV for the full-scale jumps; all met. The stage bench gives 1.97, 1.38 and 2.65 mV at
-typ, slow and fast (function rows missed, the drawn pair's gain), the model bench 0.529 mV at slow
-(missed), and the wake-up bench no value at slow. The stability row reads the differential
-output's peak-to-peak, as the specification states it; both outputs also drift together inside
-the dead zone over the stretched phase, which is no differential ripple.
+The function rows fail at typ, at fast and at ss, 1.08 V, 85 C because the drawn pair's gain is
+short: the residue gain fitted to the linearity bench's levels is 1.9900, 1.9927 and 1.9869 at
+typ, slow and fast and 1.9893 at ss hot, 0.50, 0.36, 0.66 and 0.53 % short of 2. The
+nonlinearity holds at every corner in both of the benches' orders: shuffled, and each level
+right after the opposite full scale, the order that moves a residue most, which stays within
+0.594 mV of one line at slow. At slow the wake-up bench, whose
+input common mode is 50 mV high, finds its late residues off the ideal transfer, because the
+common-mode loop's amplifier slews its correction for the whole amplify phase, and gives no
+value. The stability row reads the differential output's peak-to-peak, as the specification
+states it; both outputs also drift together inside the dead zone over the stretched phase, which
+is no differential ripple.
 
-After a full-scale residue of the opposite sign, a full-scale residue now settles within the
-amplify phase. The settling bench reads, in mV against the ten times longer amplification:
+Every residue settles within the amplify phase, full-scale jumps of the opposite sign included.
+The settling bench reads, in mV, the residue at the end of amplification less the value that a
+ten times longer amplification reaches:
 
 | case | typ | slow | fast | ss, 1.08 V, 85 C |
 |---|---|---|---|---|
-| +0.8 V after -0.8 V, -0.8 V after +0.8 V | 0.174, 0.077 | 0.860, 0.410 | 0.163, 0.051 | 0.213, 0.096 |
-| +0.8 V and -0.8 V with the input held | 0.141, 0.040 | 0.212, 0.061 | 0.179, 0.010 | 0.212, 0.159 |
-| +0.4 V and -0.4 V after a residue of 0 | 0.112, 0.026 | 0.551, 0.838 | 0.039, 0.003 | 0.215, 0.145 |
+| +0.8 V after -0.8 V, -0.8 V after +0.8 V | 0.031, 0.037 | -0.102, 0.156 | 0.027, -0.029 | 0.346, -0.344 |
+| +0.8 V and -0.8 V with the input held | 0.026, 0.030 | -0.051, 0.124 | 0.079, -0.013 | -0.047, 0.161 |
+| +0.4 V and -0.4 V after a residue of 0 | 0.045, -0.006 | 0.067, -0.050 | 0.058, -0.030 | -0.049, 0.158 |
+| +0.4 V and -0.4 V with the input held | 0.030, 0.008 | 0.001, 0.047 | 0.055, -0.022 | -0.033, 0.145 |
 
-The plan's aim of 0.2 mV for the ringamp is met at typ and nearly at ss hot, not at slow. Two changes brought this. The comparators' threshold
-network now uses 3 um cap_cmim units, so each comparator input is 36 to 39 fF instead of 170 to
-186 fF and the next stage's comparators no longer pull both outputs about 0.25 V toward VSS when
-they connect. The bias reference is doubled to about 10 uA at typ, which doubles the ringamps'
-slewing current. Supply power rises from 0.65 to 1.05 mW at typ.
+The ringamp's auto-zero switches are 2 um wide and its gate-node switches 2 and 4 um, so that
+IN, GN and G2N settle within phi1 even at ss, -40 C, where narrower switches left each residue
+carrying the previous conversion (ringamp note 41). The comparators' threshold network uses 3 um
+cap_cmim units, so each comparator input is 36 to 39 fF and the next stage's comparators do not
+pull both outputs toward VSS when they connect, and the bias reference is about 10 uA at typ for
+the ringamps' slewing current.
 
-The plan's targets for the ringamp beyond the rows are not met yet, and each stands in
+The plan's targets for the ringamp beyond the rows are not all met, and each stands in
 signoff/pending with its figure:
 
 | plan target | typ | slow | fast | aim | bench |
 |---|---|---|---|---|---|
-| residue gain short of 2, drawn pair | 0.52 % | 0.19 % | 0.68 % | 0.1 % | linearity (CI run) |
-| dependence on the previous conversion, input-referred, before the comparator and bias change | 0.099 mV | 2.23 mV | 0.92 mV | 0.10 mV | `make memory`, schematic pair |
+| residue gain short of 2, drawn pair | 0.50 % | 0.36 % | 0.66 % | 0.1 % | linearity, CI run |
+| dependence on the previous conversion, input-referred | 0.042 mV | 0.741 mV | 0.184 mV | 0.10 mV | `make memory`, extracted pair, scratch run |
 | coherent 9.6875 MHz sine, 64 conversions: SNDR, SFDR before the backend, before the comparator and bias change | 63.5, 65.2 dB | 62.2, 64.2 dB | 57.1, 58.2 dB | 65, 72 dB | `make sine`, schematic pair |
 | noise frozen on the ringamp input, per side (.noise from 1 kHz, estimate) | 187 uV | | | about 80 uV | noise deck |
 
-The memory and sine targets were not rerun on this revision. Output devices and loads at 0.5 um
-brought the gain error to 0.20, 0.11 and 0.29 % on the schematic pair, but the stage bench then
-found no operating point at slow, so that change was not kept (ringamp notes 31 to 37).
+The sine target was not rerun on this revision. Output devices and loads at 0.5 um brought the
+gain error to 0.20, 0.11 and 0.29 % on the schematic pair, but the stage bench then found no
+operating point at slow, so that change was not kept (ringamp notes 31 to 37).
 
 The drawn pair's floating nets lie between shields on VSS with the same spans and crossings as
-their twins, so the worst difference in coupling between the two sides is 1.07 fF
-(scripts/pair_coupling.py on the extracted netlist), and the linearity bench's input-referred
-offset with the extracted pair is 0.055, -0.010 and 0.190 mV at typ, slow and fast. Its internal nodes carry 36 to
-55 fF of wiring against the schematic's 25 fF, which is where the gain goes (layout note 11).
+their twins, so the worst difference in coupling between the two sides is 1.11 fF
+(scripts/pair_coupling.py on the extracted netlist of the CI run), and the linearity bench's
+input-referred offset with the extracted pair is -0.31, -0.21 and -0.54 mV at typ, slow and
+fast. Its internal nodes carry 40 to 55 fF of wiring against the schematic's 25 fF, which is
+where the gain goes (layout note 11).
 
 The model solves each side's flip-around charge balance with a residual fitted on twelve
 conversions of the stage core with its decisions forced from the bench, and draws what that fit
 leaves in the differential residue as a random term. With the extracted pair it agrees with the
-transistor stage core within 0.080, 0.529 and 0.216 mV at typ, slow and fast, and the worst SNDR
-of five samples is 56.4, 57.96 and 54.0 dB: the drawn pair's gain error adds in the D Vref/2
+transistor stage core within 0.105, 0.529 and 0.143 mV at typ, slow and fast, and the worst SNDR
+of five samples is 56.1, 57.6 and 54.1 dB: the drawn pair's gain error adds in the D Vref/2
 pattern with the capacitor mismatch. The sequencer meets its rows: 12837 checks on the RTL and as
 many on the synthesised gates with no failure, no unknown output after reset, and the routed
 block with no violation and 8.88 ns of setup and 0.129 ns of hold slack at the slow and fast
@@ -158,8 +159,8 @@ benches). Rows marked "5 uA" were run before the bias reference was doubled and 
 | comparator thresholds | +203.0 / -193.1 mV | +201.5 / -194.0 mV | +206.0 / -193.8 mV | comparator |
 | comparator input load | 38.7 fF | 38.4 fF | 36.4 fF | comparator |
 | comparator kick on a 400 fF node through 50 ohm, at PHI1 | 1.7 mV | 1.0 mV | 2.6 mV | comparator |
-| drawn pair alone, 0.4 V steps (pair_settling, extracted) | 0.121 mV | 0.117 mV | 0.024 mV | pair_step, `signoff run signoff/ringamp_pair.toml` |
-| ringamp pair layout: area, wiring (extracted) | 9216 um2, 931 fF | | | signoff run signoff/ringamp_pair.toml, floating nets shielded (layout note 10) |
+| drawn pair alone, 0.4 V steps (pair_settling, extracted) | 0.020 mV | 0.102 mV | 0.017 mV | pair_step, CI run of 7656abf |
+| ringamp pair layout: area, wiring (extracted) | 8563 um2, 931 fF | | | CI run of 7656abf, floating nets shielded (layout note 10) |
 | ringamp output-stage quiescent current over 9 output levels, against its target I_ref/2 (5 uA) | 2.04 to 2.66 uA (2.59) | 0.66 to 1.08 uA (1.56, R6-1) | 3.97 to 4.73 uA (3.78) | ringamp_quiescent |
 | held residue against the outputs just before PHI2E (R4-4), first-cut ringamps | 0.091 mV | 6.89 mV (limit cycle) | 0.035 mV | readout |
 | sampling switch Ron, both devices | 15.6 ohm | 21.3 ohm | 14.1 ohm | bootstrap |
@@ -180,7 +181,7 @@ bias reference of 5 uA. `make crossed` runs these benches at the eight crossed c
 rerun after the comparator and bias change. Of the whole stage only ss, 1.08 V, 85 C is run
 beyond the specification's three corners.
 
-The planted faults: the bias start-up fault is caught by the start-up row (2000 ns at typ and slow and 225 ns at fast against
+The planted faults: the bias start-up fault is caught by the start-up row (2000 ns at typ and slow and 227 ns at fast against
 200 ns), the layout fault, in which the gates of each common-centroid group follow A B A B while
 the halves sit A B B A, by LVS, and the sequencer fault, whose release synchroniser is cleared
 only on a clock edge, by the logic bench. The feedback-capacitor fault (Cf drawn 16.5 um square
@@ -189,35 +190,35 @@ without the fault, so signoff cannot judge that catch, and it stands in signoff/
 capacitor fault must also fail the sndr row, which it moves in the model; that [[fault]] entry
 waits until the sndr row passes without it (pending item fault_model).
 
-Run times in the clean-clone CI run of a3af725, one ngspice thread each (a command bench runs its
+Run times in the clean-clone CI run of 7656abf, one ngspice thread each (a command bench runs its
 decks one after another), from their run folders. The three configurations ran at once, so the 8
-cores carried 8 to 14 runs for most of the run and each figure includes that sharing.
+cores were shared for most of the run and each figure includes that sharing.
 
 | bench | runs in CI | seconds a run | thread-minutes |
 |---|---|---|---|
-| linearity | 3 corners and 8 samples at slow, and 1 at ss hot | 1186 to 1693 | 286 |
-| stage | 3, 1 at ss hot and 1 for the capacitor fault | 1327 to 1364 | 104 |
-| settling | 3, and 1 at ss hot | 945 to 1430 | 72 |
-| model (fit deck, thresholds, 16-level stage core) | 3 | 833 to 862 | 42 |
-| wakeup | 3 | 772 to 793 | 39 |
-| power | 1 | 656 | 11 |
-| pair_step, extracted | 3 | 417 to 495 | 23 |
-| cmfb | 3 | 417 to 445 | 21 |
-| spectrum (capacitors, fit deck, thresholds, Ron, noise, model) | 3 corners x 5 samples | 374 to 423 | 100 |
-| stability | 3 | 218 to 234 | 11 |
-| flow (stock OpenROAD flow on 2 cores, then STA at slow and fast) | 1 | 121 | 2 |
-| powerdown | 1 | 112 | 2 |
-| startup | 3, and 3 for the bias fault | 67 | 6 |
-| logic | 1, and 1 for the sequencer fault | under 2 | under 1 |
+| linearity | 3 corners and 8 samples at slow, and 1 at ss hot | 627 to 898 | 152 |
+| linearity_order | 3, and 1 at ss hot | 772 to 1147 | 59 |
+| stage | 3, 1 at ss hot and 1 for the capacitor fault | 405 to 738 | 55 |
+| spectrum (capacitors, fit deck, thresholds, Ron, noise, model) | 3 corners x 5 samples | 158 to 213 | 45 |
+| settling | 3, and 1 at ss hot | 502 to 743 | 39 |
+| wakeup | 3 | 356 to 395 | 19 |
+| model (fit deck, thresholds, 16-level stage core) | 3 | 361 to 368 | 18 |
+| pair_step, extracted | 3 | 199 to 230 | 11 |
+| cmfb | 3 | 160 to 186 | 9 |
+| power | 1 | 313 | 5 |
+| stability | 3 | 82 to 85 | 4 |
+| startup | 3, and 3 for the bias fault | 23 to 24 | 2 |
+| flow (stock OpenROAD flow on 2 cores, then STA at slow and fast) | 1 | 55 | 2 |
+| powerdown | 1 | 55 | 1 |
+| logic | 1, and 1 for the sequencer fault | under 1 | under 1 |
 
-`bash .ci/run` took 99 minutes alone on the machine. The run of 988efca, whose benches run as
-long, took 119 minutes with one or two other simulations beside it for about an hour. The runs add up to about 730 minutes of one thread (the column above, with DRC, LVS and extraction
-for the rest), four times the 180 that one CI run may take (pending item ci_time). On 8 cores the
-run comes within about 20 minutes of CI's 120-minute limit; on 2 cores it would need about 6 hours
-and would not finish. Most of it is the eleven linearity runs, the stage and settling runs and
-the fifteen spectrum runs, all of which now carry the driven next stage or the extracted pair.
-The model bench is listed ahead of the shorter benches in signoff/stage.toml, so that its long
-runs no longer start last.
+`bash .ci/run` took 57 minutes alone on the machine. The runs add up to about 425 minutes of
+one thread (the column above, with DRC, LVS and extraction for the rest), more than twice the
+180 that one CI run may take (pending item ci_time); on 2 cores the run would need about 3.5
+hours against CI's 120-minute limit. Most of it is the twelve linearity runs, the linearity_order,
+stage and settling runs and the fifteen spectrum runs, all of which carry the driven next stage
+or the extracted pair. The model bench is listed ahead of the shorter benches in
+signoff/stage.toml, so that its long runs do not start last.
 
 ## Tools
 

@@ -11,61 +11,59 @@ synthesised sequencer sleeps and wakes the stage.
 
 Every stage bench simulates the drawn ringamp pair extracted. With a changing input and a real
 next stage, the stage settles every residue within the amplify phase at every corner, full-scale
-jumps of the opposite sign included, and meets its power, power-down, settling and common-mode
-rows and its nonlinearity rows at every corner, on every slow mismatch sample and with each level
-right after the opposite full scale. The reconstruction error misses its 1.6 mV at
-typ, at fast and at ss, 1.08 V, 85 C, because the drawn pair's residue gain is 0.5 to 0.7 % short
-of 2. The stability row, the wake-up
-row at slow and the model's rows are not met either. Those rows are listed as open below, with their figures.
+jumps of the opposite sign included, and meets its power, power-down, settling, stability and
+common-mode rows and its nonlinearity rows at every corner, on every slow mismatch sample and
+with each level right after the opposite full scale. The reconstruction error misses its 1.6 mV
+at typ, at fast and at ss, 1.08 V, 85 C, because the drawn pair's residue gain is 0.4 to 0.7 %
+short of 2. The wake-up row at slow and the model's rows are not met either. Those rows are
+listed as open below, with their figures.
 
 ## Results
 
-Figures come from the clean-clone CI run of 988efca (`signoff run`
-on signoff/stage.toml, signoff/slow_hot.toml and signoff/ringamp_pair.toml), before the ringamp's
-auto-zero and gate-node switches were widened so that they settle within phi1 at slow. The slow
-nonlinearity figures, the linearity_order row and the mismatch samples come from scratch runs of
-this revision (`signoff sim`); no full CI run was made of this revision. "Extracted pair" is
-a transistor simulation of the stage with the drawn ringamp pair extracted and the other blocks
-as schematics with estimated wire loads, "schematic" one with every block as a schematic, and
-"model" the numpy stage model with parameters from block simulations at the same corner.
+Figures come from the clean-clone CI run of 7656abf (`signoff run` on signoff/stage.toml,
+signoff/slow_hot.toml and signoff/ringamp_pair.toml), whose circuits and benches are those of
+this revision. "Extracted pair" is a transistor simulation of the stage with the drawn ringamp
+pair extracted and the other blocks as schematics with estimated wire loads, "schematic" one with
+every block as a schematic, and "model" the numpy stage model with parameters from block
+simulations at the same corner.
 
 | row | limit | typ | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| function_typ: reconstruction error | 1.6 mV | 1.88 |  |  | extracted pair | missed at typ |
-| function: the same at every corner | 1.6 mV | 1.88 | 1.38 | 2.69 | extracted pair | missed at typ and fast |
-| residue_nonlinearity | 0.8 mV | 0.168 | 0.366 | 0.185 | extracted pair | met |
-| residue_nonlinearity_order, each level after the opposite full scale | 0.8 mV |  | 0.621 |  | extracted pair | met |
-| residue_nonlinearity_mismatch, 8 samples at slow | 0.8 mV |  | 0.443, 0.382, 0.517, 0.404, 0.369, 0.557, 0.481, 0.507 |  | extracted pair | met |
-| settling after a 0.4 V step, from a residue of 0 and held | 1 mV | 0.112 | 0.838 | 0.044 | extracted pair | met |
-| full-scale residues, held and after the opposite full scale |  | 0.174 | 0.860 | 0.179 | extracted pair |  |
-| supply_power | 1.2 mW | 1.049 |  |  | extracted pair | met |
-| powerdown_current | 5 uA |  |  | 2.48 | extracted pair | met |
+| function_typ: reconstruction error | 1.6 mV | 1.95 |  |  | extracted pair | missed |
+| function: the same at every corner | 1.6 mV | 1.95 | 1.36 | 2.64 | extracted pair | missed at typ and fast |
+| residue_nonlinearity, 33 levels in a shuffled order | 0.8 mV | 0.075 | 0.348 | 0.128 | extracted pair | met |
+| residue_nonlinearity_order, each level after the opposite full scale | 0.8 mV | 0.083 | 0.594 | 0.223 | extracted pair | met |
+| residue_nonlinearity_mismatch, 8 samples at slow | 0.8 mV |  | 0.412, 0.381, 0.490, 0.424, 0.353, 0.529, 0.440, 0.490 |  | extracted pair | met |
+| settling after a 0.4 V step, from a residue of 0 and held | 1 mV | 0.045 | 0.067 | 0.058 | extracted pair | met |
+| full-scale residues, held and after the opposite full scale |  | 0.037 | 0.156 | 0.079 | extracted pair |  |
+| supply_power | 1.2 mW | 1.043 |  |  | extracted pair | met |
+| powerdown_current | 5 uA |  |  | 2.51 | extracted pair | met |
 | wakeup (input common mode 50 mV high) | 16 clocks | 7 | no value | 7 | extracted pair | missed at slow |
-| ringamp_stability | 0.1 mV | 0.136 | 0.124 | 0.183 | extracted pair | missed at every corner |
-| cm_loop | 10 mV | 9.76 | 3.17 | 9.30 | extracted pair | met |
-| bias_startup | 200 ns | 83 | 106 | 55 | schematic | met |
-| sndr (model, worst of 5 samples) | 58 dB min | 56.4 | 57.96 | 54.0 | model | missed at every corner |
-| sfdr, stretch (model, worst of 5 samples) | 70 dB min | 62.0 | 67.3 | 58.0 | model | missed at every corner |
-| model_agreement (model against the extracted stage core) | 0.25 mV | 0.080 | 0.529 | 0.216 | model and extracted pair | missed at slow |
+| ringamp_stability, differential peak-to-peak | 0.1 mV | 0.0006 | 0.0012 | 0.0017 | extracted pair | met |
+| cm_loop | 10 mV | 9.14 | 4.09 | 8.00 | extracted pair | met |
+| bias_startup | 200 ns | 84 | 116 | 57 | schematic | met |
+| sndr (model, worst of 5 samples) | 58 dB min | 56.1 | 57.6 | 54.1 | model | missed at every corner |
+| sfdr, stretch (model, worst of 5 samples) | 70 dB min | 61.4 | 68.1 | 58.1 | model | missed at every corner |
+| model_agreement (model against the extracted stage core) | 0.25 mV | 0.105 | 0.529 | 0.143 | model and extracted pair | missed at slow |
 | logic_bench, logic_reset (failed checks, unknown outputs after reset) | 0 | 0, 0 |  |  | RTL and gate netlist | met |
 | flow_violations (routed sequencer) | 0 | 0 |  |  | routed sequencer | met |
 | flow_setup_slack, flow_hold_slack (slow and fast, 5 % derate) | 0 ns min | 8.88, 0.129 |  |  | routed sequencer | met |
-| pair_settling (drawn pair alone, extracted; signoff/ringamp_pair.toml) | 1 mV | 0.121 | 0.117 | 0.024 | extracted, pair alone | met |
+| pair_settling (drawn pair alone, extracted; signoff/ringamp_pair.toml) | 1 mV | 0.020 | 0.102 | 0.017 | extracted, pair alone | met |
 
 A full-scale residue settles within the amplify phase after a full-scale residue of the opposite
-sign: +0.8 V after -0.8 V and the reverse end 0.174 and 0.077 mV (typ), 0.860 and 0.410 mV (slow)
-and 0.163 and 0.051 mV (fast) from the value that a ten times longer amplification reaches
-(settling bench, extracted pair). The function rows miss on the drawn pair's gain, which the
-linearity bench fits at 1.9896, 1.9962 and 1.9863 (typ, slow, fast). The nonlinearity is met at
-every corner, on the slow mismatch samples and with each level right after the opposite full
-scale. At slow the wake-up
-bench, whose input common mode is 50 mV high, finds its late residues 1 % small, because the
-common-mode loop's amplifier slews its correction for the whole amplify phase.
+sign: +0.8 V after -0.8 V and the reverse end 0.031 and 0.037 mV (typ), 0.102 and 0.156 mV
+(slow) and 0.027 and 0.029 mV (fast) from the value that a ten times longer amplification
+reaches (settling bench, extracted pair). The function rows miss on the drawn pair's gain, which
+the linearity bench fits at 1.9900, 1.9927 and 1.9869 (typ, slow, fast). Levels converted right
+after the opposite full scale stay within 0.594 mV of one line at slow and within 0.223 mV at
+typ and fast. At slow the wake-up bench, whose input common mode is 50 mV high, finds its late
+residues off the ideal transfer, because the common-mode loop's amplifier slews its correction
+for the whole amplify phase.
 
 At ss, 1.08 V, 85 C with worst-case passives (signoff/slow_hot.toml), where the bias current and
-the slew are lowest, the stage bench gives 1.78 mV (missed, the same gain error), the linearity
-bench 0.259 mV and the settling bench 0.249 mV, with full-scale jumps ending 0.213 and 0.096 mV
-short.
+the slew are lowest, the stage bench gives 1.92 mV (missed, the same gain error, fitted at
+1.9893), the linearity bench 0.274 mV, the linearity_order bench 0.206 mV and the settling bench
+0.158 mV, with full-scale jumps ending within 0.346 and 0.344 mV of their long values.
 
 The corners are tt, 1.2 V, 27 C (typ), ss, 1.08 V, -40 C with worst-case passives (slow) and
 ff, 1.32 V, 85 C with best-case passives (fast). VCM is VDD/2 and VREFP - VREFN is 0.8 V.
@@ -129,7 +127,7 @@ are counted as CLK rising edges after SLEEP falls:
 
 The wake-up bench wakes the stage with the input common mode 50 mV high and counts the clocks to
 the first residue from which every later one is within 1 mV of its steady state: 7 clocks at typ
-and at fast. At slow the late residues are 1 % off the ideal transfer, because the common-mode
+and at fast. At slow the late residues are off the ideal transfer, because the common-mode
 loop's amplifier slews its correction for the whole amplify phase, so the bench gives no figure
 there.
 
@@ -139,8 +137,8 @@ there.
 
 | condition | figure | bench |
 |---|---|---|
-| running at typ, 1.2 V, 27 C, 16 conversions of a near full-scale sine | 1.049 mW | power |
-| asleep at fast, 1.32 V, 85 C, clock stopped, sequencer included | 2.48 uA | powerdown |
+| running at typ, 1.2 V, 27 C, 16 conversions of a near full-scale sine | 1.043 mW | power |
+| asleep at fast, 1.32 V, 85 C, clock stopped, sequencer included | 2.51 uA | powerdown |
 
 The benches run with the simulator's 10 Gohm shunt (rshunt = 1e10, 100 pS from every node to
 ground), which the floating gate nodes of the comparators' threshold networks and of the ringamps
@@ -162,13 +160,13 @@ the sleep figure.
 Both ringamps are drawn as one common-centroid cell (layout/ringamp_pair.py): every matched
 device is split in two and placed A B B A, with dummies at the row ends and guard rings, and the
 four coupling capacitors sit in a row between the NMOS and PMOS blocks over a Metal4 shield. It
-is DRC clean and LVS matched, 9216 um2 with 931 fF of extracted wiring, and the extracted pair
+is DRC clean and LVS matched, 8563 um2 with 931 fF of extracted wiring, and the extracted pair
 meets its settling row. The floating gate nets of each side lie between shields on VSS, and each
 has the same track spans and trunk height as its twin, so the two sides see the same coupling.
-Every stage bench simulates the extracted pair. Its internal nodes carry 36 to 55 fF of wiring
+Every stage bench simulates the extracted pair. Its internal nodes carry 40 to 55 fF of wiring
 against the 25 fF that the schematic estimates, and that is where its gain goes.
 
 ![Ringamp pair layout](ringamp_pair_layout.png)
 
-The plots are drawn by scripts/datasheet_plots.py from the run folders of `signoff run
-signoff/stage.toml`, and the layout picture by `make layout-png`.
+The plots are drawn by scripts/datasheet_plots.py from the run folders of the CI run of 7656abf
+(`signoff run signoff/stage.toml`), and the layout picture by `make layout-png`.

@@ -387,7 +387,10 @@ G2N.
     0.768), and the settling bench 0.059 mV for the 0.4 V step and 0.163 mV for the full-scale
     jumps (was 0.838 and 0.860; runs m2 and m2b). What remains at slow is a spread of the end
     state for one input that follows the previous conversion (up to 0.6 mV input-referred at the
-    full scale), which none of the changes above reduced.
+    full scale), which none of the changes above reduced. In the clean-clone CI run of 7656abf
+    the linearity_order row gives 0.083, 0.594 and 0.223 mV at typ, slow and fast and 0.206 mV at
+    ss, 1.08 V, 85 C, and `make memory` (scratch run) 0.042, 0.741 and 0.184 mV at typ, slow and
+    fast, where the circuit before the change gave 0.099, 2.23 and 0.92 mV.
 
 ## Comparator, clock generator and DAC logic
 
@@ -746,7 +749,8 @@ G2N.
     to 1.18 mV on the samples.
 
 29. The linearity_order bench converts 25 levels, each right after the opposite full scale, and
-    fits all 50 conversions with one line (row residue_nonlinearity_order, slow). Read as the
+    fits all 50 conversions with one line (row residue_nonlinearity_order, every corner and
+    ss, 1.08 V, 85 C). Read as the
     stage's own output 1 ns before the next stage samples, the residues differ from the voltage
     that the next stage holds by up to 0.9 mV: its summing-node reset switch, opening, kicks the
     output common mode down by about 7 mV, and the two sides take it differently. The row reads
