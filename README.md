@@ -54,51 +54,49 @@ block simulations at the same corner and sample. The figures come from the clean
 are those of this revision. It ended SIGNOFF PASS for the pair's configuration and SIGNOFF OPEN
 for the stage's and the ss-hot one: every failure is listed in signoff/pending with its reason.
 
-| row | limit | typ | slow | fast | status |
-|---|---|---|---|---|---|
-| function_typ: reconstruction error (stage bench) | 1.6 mV | 1.95 | | | missed |
-| function: the same at every corner | 1.6 mV | 1.95 | 1.36 | 2.64 | missed at typ and fast |
-| residue_nonlinearity (linearity bench) | 0.8 mV | 0.075 | 0.348 | 0.128 | met |
-| residue_nonlinearity_order (linearity_order bench) | 0.8 mV | 0.083 | 0.594 | 0.223 | met |
-| residue_nonlinearity_mismatch, 8 samples at slow (linearity bench) | 0.8 mV | | 0.412, 0.381, 0.490, 0.424, 0.353, 0.529, 0.440, 0.490 | | met |
-| settling after a 0.4 V step, from a residue of 0 and held (settling bench) | 1 mV | 0.045 | 0.067 | 0.058 | met |
-| full-scale residues, held and after the opposite full scale (settling bench) | | 0.037 | 0.156 | 0.079 | |
-| supply_power (power bench) | 1.2 mW | 1.043 | | | met |
-| powerdown_current (powerdown bench) | 5 uA | | | 2.51 | met |
-| wakeup (wakeup bench, input common mode 50 mV high) | 16 clocks | 7 | no value | 7 | missed at slow |
-| ringamp_stability (stability bench, differential peak-to-peak) | 0.1 mV | 0.0006 | 0.0012 | 0.0017 | met |
-| cm_loop (cmfb bench) | 10 mV | 9.14 | 4.09 | 8.00 | met |
-| bias_startup (startup bench) | 200 ns | 84 | 116 | 57 | met |
-| sndr (spectrum bench, model, worst of 5 samples) | 58 dB min | 56.1 | 57.6 | 54.1 | missed at every corner |
-| sfdr, stretch (spectrum bench, model, worst of 5 samples) | 70 dB min | 61.4 | 68.1 | 58.1 | missed at every corner |
-| model_agreement (model bench, model against the extracted stage core) | 0.25 mV | 0.105 | 0.529 | 0.143 | missed at slow |
-| logic_bench, logic_reset (logic bench: failed checks, unknown outputs after reset) | 0 | 0, 0 | | | met |
-| flow_violations (flow bench, routed sequencer) | 0 | 0 | | | met |
-| flow_setup_slack, flow_hold_slack (flow bench, slow and fast, 5 % derate) | 0 ns min | 8.88, 0.129 | | | met |
-| pair_settling (pair_step bench, drawn pair alone, extracted; signoff/ringamp_pair.toml) | 1 mV | 0.020 | 0.102 | 0.017 | met |
+| row | limit | typ | slow | fast | source | status |
+|---|---|---|---|---|---|---|
+| function_typ: reconstruction error (stage bench) | 1.6 mV | 1.95 | | | extracted pair | missed |
+| function: the same at every corner | 1.6 mV | 1.95 | 1.36 | 2.64 | extracted pair | missed at typ and fast |
+| residue_nonlinearity (linearity bench) | 0.8 mV | 0.075 | 0.348 | 0.128 | extracted pair | met |
+| residue_nonlinearity_order (linearity_order bench) | 0.8 mV | 0.083 | 0.594 | 0.223 | extracted pair | met |
+| residue_nonlinearity_mismatch, 8 samples at slow (linearity bench) | 0.8 mV | | 0.412, 0.381, 0.490, 0.424, 0.353, 0.529, 0.440, 0.490 | | extracted pair | met |
+| settling after a 0.4 V step, from a residue of 0 and held (settling bench) | 1 mV | 0.045 | 0.067 | 0.058 | extracted pair | met |
+| full-scale residues, held and after the opposite full scale (settling bench) | | 0.037 | 0.156 | 0.079 | extracted pair | |
+| supply_power (power bench) | 1.2 mW | 1.043 | | | extracted pair | met |
+| powerdown_current (powerdown bench) | 5 uA | | | 2.51 | extracted pair | met |
+| wakeup (wakeup bench, input common mode 50 mV high) | 16 clocks | 7 | no value | 7 | extracted pair | missed at slow |
+| ringamp_stability (stability bench, differential peak-to-peak) | 0.1 mV | 0.0006 | 0.0012 | 0.0017 | extracted pair | met |
+| cm_loop (cmfb bench) | 10 mV | 9.14 | 4.09 | 8.00 | extracted pair | met |
+| bias_startup (startup bench) | 200 ns | 84 | 116 | 57 | schematic | met |
+| sndr (spectrum bench, model, worst of 5 samples) | 58 dB min | 56.1 | 57.6 | 54.1 | model | missed at every corner |
+| sfdr, stretch (spectrum bench, model, worst of 5 samples) | 70 dB min | 61.4 | 68.1 | 58.1 | model | missed at every corner |
+| model_agreement (model bench, model against the extracted stage core) | 0.25 mV | 0.105 | 0.529 | 0.143 | model and extracted pair | missed at slow |
+| logic_bench, logic_reset (logic bench: failed checks, unknown outputs after reset) | 0 | 0, 0 | | | RTL and gate netlist | met |
+| flow_violations (flow bench, routed sequencer) | 0 | 0 | | | routed sequencer | met |
+| flow_setup_slack, flow_hold_slack (flow bench, slow and fast, 5 % derate) | 0 ns min | 8.88, 0.129 | | | routed sequencer | met |
+| pair_settling (pair_step bench, drawn pair alone, extracted; signoff/ringamp_pair.toml) | 1 mV | 0.020 | 0.102 | 0.017 | extracted, pair alone | met |
 
 The same benches run at ss, 1.08 V, 85 C with the slow corner's worst-case passives
 (signoff/slow_hot.toml), where the bias current and the ringamps' slew are lowest:
 
-| row | limit | ss, 1.08 V, 85 C | status |
-|---|---|---|---|
-| function: reconstruction error (stage bench) | 1.6 mV | 1.92 | missed |
-| residue_nonlinearity (linearity bench) | 0.8 mV | 0.274 | met |
-| residue_nonlinearity_order (linearity_order bench) | 0.8 mV | 0.206 | met |
-| settling after a 0.4 V step, from a residue of 0 and held (settling bench) | 1 mV | 0.158 | met |
-| full-scale residues, held and after the opposite full scale (settling bench) | | 0.346 | |
+| row | limit | ss, 1.08 V, 85 C | source | status |
+|---|---|---|---|---|
+| function: reconstruction error (stage bench) | 1.6 mV | 1.92 | extracted pair | missed |
+| residue_nonlinearity (linearity bench) | 0.8 mV | 0.274 | extracted pair | met |
+| residue_nonlinearity_order (linearity_order bench) | 0.8 mV | 0.206 | extracted pair | met |
+| settling after a 0.4 V step, from a residue of 0 and held (settling bench) | 1 mV | 0.158 | extracted pair | met |
+| full-scale residues, held and after the opposite full scale (settling bench) | | 0.346 | extracted pair | |
 
-The function rows fail at typ, at fast and at ss, 1.08 V, 85 C because the drawn pair's gain is
-short: the residue gain fitted to the linearity bench's levels is 1.9900, 1.9927 and 1.9869 at
-typ, slow and fast and 1.9893 at ss hot, 0.50, 0.36, 0.66 and 0.53 % short of 2. The
-nonlinearity holds at every corner in both of the benches' orders: shuffled, and each level
-right after the opposite full scale, the order that moves a residue most, which stays within
-0.594 mV of one line at slow. At slow the wake-up bench, whose
-input common mode is 50 mV high, finds its late residues off the ideal transfer, because the
-common-mode loop's amplifier slews its correction for the whole amplify phase, and gives no
-value. The stability row reads the differential output's peak-to-peak, as the specification
-states it; both outputs also drift together inside the dead zone over the stretched phase, which
-is no differential ripple.
+The function rows fail at typ, at fast and at ss, 1.08 V, 85 C because the drawn pair's residue
+gain, fitted to the linearity bench's levels, is short of 2: by 0.53 % at ss hot, and at the three
+corners as the plan-target table below gives. The nonlinearity holds at every corner in both of
+the benches' orders: shuffled, and each level right after the opposite full scale, the order that
+moves a residue most. At slow the wake-up bench, whose input common mode is 50 mV high, finds its
+late residues off the ideal transfer, because the common-mode loop's amplifier slews its
+correction for the whole amplify phase, and gives no value. The stability row reads the
+differential output's peak-to-peak, as the specification states it; both outputs also drift
+together inside the dead zone over the stretched phase, which is no differential ripple.
 
 Every residue settles within the amplify phase, full-scale jumps of the opposite sign included.
 The settling bench reads, in mV, the residue at the end of amplification less the value that a
@@ -123,10 +121,10 @@ signoff/pending with its figure:
 
 | plan target | typ | slow | fast | aim | bench |
 |---|---|---|---|---|---|
-| residue gain short of 2, drawn pair | 0.50 % | 0.36 % | 0.66 % | 0.1 % | linearity, CI run |
+| residue gain short of 2 | 0.50 % | 0.36 % | 0.66 % | 0.1 % | linearity, extracted pair, CI run |
 | dependence on the previous conversion, input-referred | 0.042 mV | 0.741 mV | 0.184 mV | 0.10 mV | `make memory`, extracted pair, scratch run |
 | coherent 9.6875 MHz sine, 64 conversions: SNDR, SFDR before the backend, before the comparator and bias change | 63.5, 65.2 dB | 62.2, 64.2 dB | 57.1, 58.2 dB | 65, 72 dB | `make sine`, schematic pair |
-| noise frozen on the ringamp input, per side (.noise from 1 kHz, estimate) | 187 uV | | | about 80 uV | noise deck |
+| noise frozen on the ringamp input, per side (.noise from 1 kHz, estimate), range over 5 samples | 196 to 198 uV | 176 to 183 uV | 210 to 211 uV | about 80 uV | noise deck of the spectrum bench, extracted pair, CI run |
 
 The sine target was not rerun on this revision. Output devices and loads at 0.5 um brought the
 gain error to 0.20, 0.11 and 0.29 % on the schematic pair, but the stage bench then found no
@@ -141,13 +139,9 @@ where the gain goes (layout note 11).
 
 The model solves each side's flip-around charge balance with a residual fitted on twelve
 conversions of the stage core with its decisions forced from the bench, and draws what that fit
-leaves in the differential residue as a random term. With the extracted pair it agrees with the
-transistor stage core within 0.105, 0.529 and 0.143 mV at typ, slow and fast, and the worst SNDR
-of five samples is 56.1, 57.6 and 54.1 dB: the drawn pair's gain error adds in the D Vref/2
-pattern with the capacitor mismatch. The sequencer meets its rows: 12837 checks on the RTL and as
-many on the synthesised gates with no failure, no unknown output after reset, and the routed
-block with no violation and 8.88 ns of setup and 0.129 ns of hold slack at the slow and fast
-Liberty corners with a 5 % derate.
+leaves in the differential residue as a random term (rows model_agreement and sndr above); in
+its spectrum the drawn pair's gain error adds in the D Vref/2 pattern with the capacitor
+mismatch. The logic bench runs 12837 checks on the RTL and as many on the synthesised gates.
 
 Block figures, schematic unless marked, from `signoff sim` (the make targets run the same
 benches). Rows marked "5 uA" were run before the bias reference was doubled and are not rerun:
@@ -159,7 +153,6 @@ benches). Rows marked "5 uA" were run before the bias reference was doubled and 
 | comparator thresholds | +203.0 / -193.1 mV | +201.5 / -194.0 mV | +206.0 / -193.8 mV | comparator |
 | comparator input load | 38.7 fF | 38.4 fF | 36.4 fF | comparator |
 | comparator kick on a 400 fF node through 50 ohm, at PHI1 | 1.7 mV | 1.0 mV | 2.6 mV | comparator |
-| drawn pair alone, 0.4 V steps (pair_settling, extracted) | 0.020 mV | 0.102 mV | 0.017 mV | pair_step, CI run of 7656abf |
 | ringamp pair layout: area, wiring (extracted) | 8563 um2, 931 fF | | | CI run of 7656abf, floating nets shielded (layout note 10) |
 | ringamp output-stage quiescent current over 9 output levels, against its target I_ref/2 (5 uA) | 2.04 to 2.66 uA (2.59) | 0.66 to 1.08 uA (1.56, R6-1) | 3.97 to 4.73 uA (3.78) | ringamp_quiescent |
 | held residue against the outputs just before PHI2E (R4-4), first-cut ringamps | 0.091 mV | 6.89 mV (limit cycle) | 0.035 mV | readout |
@@ -269,6 +262,6 @@ the datasheet's curves from build/signoff/stage/spec.
 | rtl/ | the wake-up sequencer in SystemVerilog |
 | scripts/ | synthesis of the sequencer to kit cells, the netlist writer and the datasheet's plots |
 | benches/ | ngspice decks; benches/lib holds the next-stage loads (the input network alone, and the driven next stage built from the core by the Makefile), the references, the tie-cell enables and the pair's flip-around environment shared by pair_step and the ringamp benches; benches/post the measurement scripts; benches/logic the sequencer's Icarus testbenches and their command script |
-| signoff/ | the locked limits, the stage's and the pair's sign-off configurations, the stage's rows at ss, 1.08 V, 85 C (slow_hot.toml) and the pending list; signoff/crossed the crossed-corner block benches, kept out of CI |
+| signoff/ | the locked limits, the stage's and the pair's sign-off configurations, the stage's rows at ss, 1.08 V, 85 C (slow_hot.toml), the library and whole-stage benches both stage configurations include (parts/whole_stage.toml) and the pending list; signoff/crossed the crossed-corner block benches, kept out of CI |
 | tests/ | unit tests of the scripts; tests/faults the planted faults |
 | doc/ | the datasheet with its plots, design notes, the design review, the changes to the plan and the pair's layout picture |

@@ -51,19 +51,21 @@ simulations at the same corner.
 | pair_settling (drawn pair alone, extracted; signoff/ringamp_pair.toml) | 1 mV | 0.020 | 0.102 | 0.017 | extracted, pair alone | met |
 
 A full-scale residue settles within the amplify phase after a full-scale residue of the opposite
-sign: +0.8 V after -0.8 V and the reverse end 0.031 and 0.037 mV (typ), 0.102 and 0.156 mV
-(slow) and 0.027 and 0.029 mV (fast) from the value that a ten times longer amplification
-reaches (settling bench, extracted pair). The function rows miss on the drawn pair's gain, which
-the linearity bench fits at 1.9900, 1.9927 and 1.9869 (typ, slow, fast). Levels converted right
-after the opposite full scale stay within 0.594 mV of one line at slow and within 0.223 mV at
-typ and fast. At slow the wake-up bench, whose input common mode is 50 mV high, finds its late
-residues off the ideal transfer, because the common-mode loop's amplifier slews its correction
-for the whole amplify phase.
+sign: the full-scale row gives the worst of both signs, held and after the opposite full scale,
+against the value that a ten times longer amplification reaches. The function rows miss on the
+drawn pair's gain, which the linearity bench fits at 1.9900, 1.9927 and 1.9869 (typ, slow, fast).
+The wake-up row at slow is taken up under Wake-up and sleep.
 
 At ss, 1.08 V, 85 C with worst-case passives (signoff/slow_hot.toml), where the bias current and
-the slew are lowest, the stage bench gives 1.92 mV (missed, the same gain error, fitted at
-1.9893), the linearity bench 0.274 mV, the linearity_order bench 0.206 mV and the settling bench
-0.158 mV, with full-scale jumps ending within 0.346 and 0.344 mV of their long values.
+the slew are lowest (extracted pair):
+
+| row | limit | ss, 1.08 V, 85 C | status |
+|---|---|---|---|
+| function: reconstruction error | 1.6 mV | 1.92 | missed, gain fitted at 1.9893 |
+| residue_nonlinearity, 33 levels in a shuffled order | 0.8 mV | 0.274 | met |
+| residue_nonlinearity_order, each level after the opposite full scale | 0.8 mV | 0.206 | met |
+| settling after a 0.4 V step, from a residue of 0 and held | 1 mV | 0.158 | met |
+| full-scale residues, held and after the opposite full scale |  | 0.346 |  |
 
 The corners are tt, 1.2 V, 27 C (typ), ss, 1.08 V, -40 C with worst-case passives (slow) and
 ff, 1.32 V, 85 C with best-case passives (fast). VCM is VDD/2 and VREFP - VREFN is 0.8 V.

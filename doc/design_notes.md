@@ -388,8 +388,8 @@ G2N.
     jumps (was 0.838 and 0.860; runs m2 and m2b). What remains at slow is a spread of the end
     state for one input that follows the previous conversion (up to 0.6 mV input-referred at the
     full scale), which none of the changes above reduced. In the clean-clone CI run of 7656abf
-    the linearity_order row gives 0.083, 0.594 and 0.223 mV at typ, slow and fast and 0.206 mV at
-    ss, 1.08 V, 85 C, and `make memory` (scratch run) 0.042, 0.741 and 0.184 mV at typ, slow and
+    (extracted pair) the linearity_order row gives 0.083, 0.594 and 0.223 mV at typ, slow and fast and 0.206 mV at
+    ss, 1.08 V, 85 C, and `make memory` (scratch run, extracted pair) 0.042, 0.741 and 0.184 mV at typ, slow and
     fast, where the circuit before the change gave 0.099, 2.23 and 0.92 mV.
 
 ## Comparator, clock generator and DAC logic
